@@ -1,0 +1,40 @@
+* Switched-capacitor CMFB
+
+.subckt cmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdda vssa
+
+* The kit subcircuits compute the junction areas from w and ng, so as/ad/ps/pd are left at zero.
+* The refresh caps sit across the sense caps in phi1 and are recharged in phi2,
+* so the settling phase phi2 sees only the sense caps.
+
+* Sense caps
+xcsp outp cmc cap_cmim w=5.77u l=5.77u           ; 50 fF
+xcsn outn cmc cap_cmim w=5.77u l=5.77u           ; 50 fF
+
+* Refresh caps
+xcrp rtp rbp cap_cmim w=8.165u l=8.165u          ; 100 fF, twice the sense cap for a fast start
+xcrn rtn rbn cap_cmim w=8.165u l=8.165u          ; 100 fF
+
+* Across the outputs in phi1
+xmop rtp p1 outp vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; outputs swing 1.0 to 2.0 V, transmission gate
+xmopp rtp p1b outp vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xmon rtn p1 outn vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmonp rtn p1b outn vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xmcp rbp p1 cmc vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; cmc near 0.8 V, nmos alone
+xmcn rbn p1 cmc vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Recharge to vcm - vbcm in phi2
+xmvp rtp p2 vcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; 100 fF within a few ns
+xmvpp rtp p2b vcm vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xmvn rtn p2 vcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmvnp rtn p2b vcm vdda sg13_hv_pmos w=1u l=0.4u ng=1
+xmbp rbp p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Wire loads
+xcw1 cmc vssa cparasitic c=3f
+xcw2 rtp vssa cparasitic c=2f
+xcw3 rtn vssa cparasitic c=2f
+xcw4 rbp vssa cparasitic c=2f
+xcw5 rbn vssa cparasitic c=2f
+
+.ends cmfb

@@ -1,0 +1,300 @@
+#!/usr/bin/env python3
+"""Whole-converter transient: conversions of DC inputs with the logic in d_cosim."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from nowel_tally import measure  # noqa: E402
+from nowel_tally.events import bus_value, read_eprint  # noqa: E402
+
+PERIOD_NS = 1e3 / 6.144
+FIRST_EDGE_NS = 20.0
+RAMP_NS = 100.0
+RESET_RELEASE_EDGE = 8
+FIRST_CONVERSION_EDGE = RESET_RELEASE_EDGE + 5
+RESET_CYCLES = 2
+CYCLES = {"fast": 64, "precise": 256}
+LEAF_CELLS = ["bias", "phase_gen", "level_up", "ota", "cmfb", "int1_switches", "int1_caps",
+              "ota2", "cmfb2", "int2_switches", "int2_caps", "adder", "ladder", "comparator"]
+PARENTS = ["int1", "int2", "quantizer", "modulator"]
+COSIM = ROOT / "build" / "cosim" / "nowel_tally_cosim.so"
+DATA_BITS = [f"q{bit}" for bit in range(24, -1, -1)]
+SELECT_NAMES = [f"h{unit}" for unit in range(7)]
+B1 = 0.5
+HOLD_CORNERS = {
+    "ss_high_vdda": {"name": "ss_high_vdda", "process": "ss", "vdd": 3.6, "temp": 85,
+                     "res": "wcs", "cap": "wcs", "hbt": "wcs", "params": {"vddd": 1.08}},
+}
+
+
+def edge_ns(edge):
+    return FIRST_EDGE_NS + edge * PERIOD_NS
+
+
+def conversion_edges(index, cycles):
+    """CLK rise that starts conversion index (its first reset cycle)."""
+    return FIRST_CONVERSION_EDGE + index * (cycles + RESET_CYCLES)
+
+
+def input_source(inputs, cycles, vcm, sign):
+    """PWL of one input leg: each level from the first reset cycle of its conversion."""
+    points = [(0.0, 0.0), (RAMP_NS, vcm + sign * inputs[0] / 2)]
+    for index, level in enumerate(inputs[1:], 1):
+        at = edge_ns(conversion_edges(index, cycles)) + 1.0
+        points.append((at, points[-1][1]))
+        points.append((at + 5.0, vcm + sign * level / 2))
+    return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
+
+
+SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=7"
+
+
+def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
+    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+    parents = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in PARENTS)
+    rst_rise = edge_ns(RESET_RELEASE_EDGE) + PERIOD_NS / 2
+    sel_lv = " ".join(f"sel_lv{unit}" for unit in range(7))
+    sel_d = " ".join(f"sel_d{unit}" for unit in range(6, -1, -1))
+    sel_a = " ".join(f"sel_a{unit}" for unit in range(6, -1, -1))
+    therm = " ".join(f"therm{unit}" for unit in range(6, -1, -1))
+    therm_d = " ".join(f"therm_d{unit}" for unit in range(6, -1, -1))
+    forced = ""
+    if hold_code is not None:
+        # drive the logic with a constant code in place of the comparators
+        forced = "\n* constant code for the logic\n" + "\n".join(
+            f"vforce{unit} therm_f{unit} 0 " + ("{vddd}" if unit < hold_code else "0") for unit in range(7))
+        therm = therm.replace("therm", "therm_f")
+    integrator = "save v(xmod.x1p) v(xmod.x1n)\n" if hold_code is not None else ""
+    hold_write = "wrdata x1.txt v(xmod.x1p)-v(xmod.x1n)\n" if hold_code is not None else ""
+    data = " ".join(DATA_BITS)
+    holds = " ".join(f"xmod.xint1.xswitches.hold{unit}" for unit in range(7))
+    select_d = " ".join(SELECT_NAMES)
+    buffers = "\n".join(f"xbuf{unit} sel_lv{unit} sel_a{unit} vddd 0 sg13g2_buf_1" for unit in range(7))
+    return f"""convert
+.include {header}
+.include {netlist}
+{parents}
+.include {stdcell}
+
+* supplies and references, ramped from zero
+vvdda vdda 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+vvddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})
+vvrefp vrefp_src 0 pwl(0 0 {RAMP_NS}n 2.0)
+vvrefn vrefn_src 0 pwl(0 0 {RAMP_NS}n 1.0)
+vvcm vcm_src 0 pwl(0 0 {RAMP_NS}n 1.5)
+rrefp vrefp_src vrefp 10
+rrefn vrefn_src vrefn 10
+rvcm vcm_src vcm 10
+
+* input through its source resistance
+vinp vinp_src 0 pwl({input_source(inputs, cycles, 1.5, +1)})
+vinn vinn_src 0 pwl({input_source(inputs, cycles, 1.5, -1)})
+rinp vinp_src vinp 100
+rinn vinn_src vinn 100
+
+* clock from a 50-ohm source
+vclk clk_src 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:.4f}n {PERIOD_NS:.4f}n)
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 {rst_rise:.3f}n 0 {rst_rise + 0.2:.3f}n {{vddd}})
+vstart start 0 {{vddd}}
+vmode mode 0 {"{vddd}" if mode == "precise" else "0"}
+
+* the converter
+xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd 0 modulator
+{buffers.replace("sel_lv", "sel_in").replace("sel_a", "sel_a")}
+xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
+
+* logic
+.model logic d_cosim simulation="{COSIM}" delay=100p
+.model to_digital adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={{vddd}} t_rise=200p t_fall=200p
+{forced}
+abridge_in [clk rst_n start mode {therm}] [clk_d rst_d start_d mode_d {therm_d}] to_digital
+alogic [clk_d rst_d start_d mode_d {therm_d}] [busy valid data_mode {data} int_rst {sel_d}] logic
+abridge_out [{sel_d} int_rst] [{sel_a} rst_a] to_analog
+
+* The switched-capacitor CMFB gives cmc no DC path, so it starts near its
+* settled value in place of zero.
+.ic v(xmod.xint1.cmc)=0.8 v(xmod.xint2.cmc)=0.8
+
+* select edges in phi2
+.model to_digital_hv adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+abridge_sel [{holds} xmod.p2 xmod.p2d] [{select_d} phase2 phase2d] to_digital_hv
+
+.control
+set num_threads=1
+option {options}
+save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
+{integrator}tran 2n {stop_ns:.3f}n 0 2n uic
+{hold_write}eprint valid busy int_rst {data} > data.txt
+eprint {select_d} phase2 phase2d > select.txt
+let power_from = {edge_ns(conversion_edges(1, cycles)) if len(inputs) > 1 else edge_ns(conversion_edges(0, cycles))}n
+meas tran idda avg i(vvdda) from=power_from to={stop_ns:.3f}n
+meas tran iddd avg i(vvddd) from=power_from to={stop_ns:.3f}n
+meas tran irefp avg i(vvrefp) from=power_from to={stop_ns:.3f}n
+meas tran irefn avg i(vvrefn) from=power_from to={stop_ns:.3f}n
+meas tran ivcm avg i(vvcm) from=power_from to={stop_ns:.3f}n
+echo "supply_currents = $&idda $&iddd $&irefp $&irefn $&ivcm" > currents.txt
+.endc
+.end
+"""
+
+
+def leaf_netlist(run_dir):
+    """Hand runs: the leaf cells as signoff would give them."""
+    text = "".join((ROOT / "analog" / f"{name}.spice").read_text() + "\n" for name in LEAF_CELLS)
+    path = run_dir / "cells.spice"
+    path.write_text(text)
+    return path
+
+
+def results(run_dir, inputs, cycles):
+    rows = read_eprint(run_dir / "data.txt", ["valid", "busy", "int_rst"] + DATA_BITS)
+
+    # the first integration cycle must start where the schedule puts it
+    integration_start = edge_ns(conversion_edges(0, cycles) + RESET_CYCLES) * 1e-9
+    falls = [t for (t, s), (_, before) in zip(rows[1:], rows) if s["int_rst"] == 0 and before["int_rst"] == 1]
+    if not falls or abs(falls[0] - integration_start) > 5e-9:
+        raise measure.MeasureError(f"integration starts at {falls[:1]}, expected {integration_start:.4e} s")
+
+    codes = []
+    for (t, states), (_, before) in zip(rows[1:], rows):
+        if states["valid"] == 1 and before["valid"] == 0:
+            codes.append(bus_value(states, DATA_BITS))
+    if len(codes) < len(inputs):
+        raise measure.MeasureError(f"{len(codes)} results for {len(inputs)} inputs")
+    return codes[:len(inputs)]
+
+
+def select_edges(run_dir):
+    """Edges of the latched selects while phi2 or phi2d is high."""
+    rows = read_eprint(run_dir / "select.txt", SELECT_NAMES + ["phase2", "phase2d"])
+    edges = 0
+    for (_, states), (_, before) in zip(rows[1:], rows):
+        in_phase2 = before["phase2"] == 1 or before["phase2d"] == 1
+        changed = sum(1 for name in SELECT_NAMES if states[name] != before[name])
+        if in_phase2 and changed:
+            edges += changed
+    return edges
+
+
+def hold_error_mv(run_dir, cycles, code):
+    """Input-referred integrator error per cycle with a constant code.
+
+    The input equals the code's DAC level, so the ideal charge per cycle is
+    zero and x1 should stay where I0 left it.
+    """
+    time_s, x1 = measure.read_wrdata(run_dir / "x1.txt", columns=2)
+    first = conversion_edges(0, cycles) + RESET_CYCLES + 1
+    ends = [(edge_ns(edge) - 2.0) * 1e-9 for edge in range(first, first + cycles - 1)]
+    if ends[-1] > time_s[-1]:
+        raise measure.MeasureError("x1.txt ends before the conversion")
+    samples = np.interp(ends, time_s, x1)
+    per_cycle = (samples[-1] - samples[0]) / (len(samples) - 1)
+    return 1e3 * per_cycle / B1
+
+
+def power_mw(run_dir, vdd, vddd):
+    line = (run_dir / "currents.txt").read_text().split("=", 1)
+    values = [float(field) for field in line[1].split()]
+    if len(values) != 5:
+        raise measure.MeasureError("currents.txt: expected five currents")
+    idda, iddd, irefp, irefn, ivcm = values
+    return -1e3 * (idda * vdd + iddd * vddd + irefp * 2.0 + irefn * 1.0 + ivcm * 1.5)
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--inputs", default="-0.8,0,0.8", help="differential inputs in V")
+    parser.add_argument("--mode", choices=CYCLES, default="fast")
+    parser.add_argument("--figures", choices=["convert", "offset", "code"], default="convert")
+    parser.add_argument("--options", default=SPICE_OPTIONS, help="ngspice options")
+    parser.add_argument("--hold", type=int, metavar="CODE", help="drive the logic with a constant code")
+    parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
+    parser.add_argument("--dir", type=Path, help="hand runs only: run folder")
+    args = parser.parse_args()
+
+    inputs = [float(v) for v in args.inputs.split(",")]
+    cycles = CYCLES[args.mode]
+    if not COSIM.is_file():
+        sys.exit(f"convert: {COSIM} is missing, run make cosim")
+
+    # take the corner from signoff, or make one for a hand run
+    if "SIGNOFF_HEADER" in os.environ:
+        run_dir = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        env = dict(os.environ)
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        vddd = float(os.environ["SIGNOFF_VDDD"])
+    else:
+        sys.path.insert(0, str(ROOT / "scripts"))
+        import ngrun
+        run_dir = (args.dir or ROOT / "build" / "convert" / f"{args.corner}_{args.mode}").resolve()
+        run_dir.mkdir(parents=True, exist_ok=True)
+        text, corner = ngrun.header(args.corner, HOLD_CORNERS.get(args.corner))
+        header = run_dir / "header.spice"
+        header.write_text(text)
+        netlist = leaf_netlist(run_dir)
+        env = ngrun.environment(run_dir, args.corner, corner)
+        vdd = float(corner["vdd"])
+        vddd = float(corner["params"]["vddd"])
+
+    last_edge = conversion_edges(len(inputs), cycles) + 1
+    stop_ns = edge_ns(last_edge) + PERIOD_NS / 2
+    deck = run_dir / "convert.sp"
+    if args.hold is not None:
+        inputs = [(2 * args.hold - 7) / 7]
+        last_edge = conversion_edges(1, cycles) - 1
+        stop_ns = edge_ns(last_edge)
+    deck.write_text(deck_text(header, netlist, inputs, cycles, stop_ns, args.mode, args.hold, args.options))
+
+    print(f"convert: {len(inputs)} {args.mode} conversions, {stop_ns / 1e3:.1f} us, in {run_dir}", file=sys.stderr)
+    started = time.process_time()
+    wall = time.time()
+    with open(run_dir / "convert.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdout=log, stderr=subprocess.STDOUT)
+    usage = os.times()
+    cpu = usage.children_user + usage.children_system
+    print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
+    log_text = (run_dir / "convert.log").read_text()
+    if result.returncode != 0 or "rror" in log_text and "simulation(s) aborted" in log_text:
+        sys.exit(f"convert: ngspice failed (exit {result.returncode}), see {run_dir / 'convert.log'}")
+
+    try:
+        if args.hold is not None:
+            print(f"error_mv = {hold_error_mv(run_dir, cycles, args.hold):.4f}")
+            print(f"select_edges = {select_edges(run_dir)}")
+            print(f"cpu_s = {cpu:.1f}")
+            return
+        codes = results(run_dir, inputs, cycles)
+        for vin, code in zip(inputs, codes):
+            print(f"convert: input {vin:+.4f} V gives code {code}, {measure.code_to_voltage(code, cycles):+.6f} V", file=sys.stderr)
+        if args.figures == "offset":
+            print(f"offset_mv = {1e3 * (measure.code_to_voltage(codes[0], cycles) - inputs[0]):.4f}")
+        elif args.figures == "code":
+            for vin, code in zip(inputs, codes):
+                print(f"code = {code}")
+                print(f"voltage = {measure.code_to_voltage(code, cycles):.6f}")
+        else:
+            print(f"code_error_pct = {measure.code_error_pct(inputs, codes, cycles):.5f}")
+            print(f"residual_pct = {measure.residual_pct(inputs, codes, cycles):.5f}")
+            print(f"power_mw = {power_mw(run_dir, vdd, vddd):.4f}")
+            print(f"select_edges = {select_edges(run_dir)}")
+        print(f"cpu_s = {cpu:.1f}")
+    except (measure.MeasureError, OSError, ValueError, KeyError) as error:
+        sys.exit(f"convert: {error}")
+
+
+if __name__ == "__main__":
+    main()

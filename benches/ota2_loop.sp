@@ -1,0 +1,176 @@
+Second OTA loop gains with the integrator's switched-capacitor load
+.include ../analog/ota2.spice
+.include ../analog/cmfb2.spice
+.include ../analog/int2_switches.spice
+.include ../analog/int2_caps.spice
+.include ../analog/adder.spice
+
+* Supplies and references through 50 ohm
+vdda vdda 0 {vdd}
+vcms vcms 0 1.5
+rcm vcms vcm 50
+vinps vinps 0 1.5
+rinp vinps vinp 50
+vinns vinns 0 1.5
+rinn vinns vinn 50
+
+* Bias current with the output resistance of a mirror
+iib vdda ib dc 5u
+rib vdda ib 20meg
+
+* Static phases, set per configuration below
+vp1 p1s 0 dc 0
+rp1 p1s p1 50
+vp1b p1bs 0 dc 0
+rp1b p1bs p1b 50
+vp1d p1ds 0 dc 0
+rp1d p1ds p1d 50
+vp1db p1dbs 0 dc 0
+rp1db p1dbs p1db 50
+vp2 p2s 0 dc 0
+rp2 p2s p2 50
+vp2b p2bs 0 dc 0
+rp2b p2bs p2b 50
+vp2d p2ds 0 dc 0
+rp2d p2ds p2d 50
+vp2db p2dbs 0 dc 0
+rp2db p2dbs p2db 50
+vpa pas 0 dc 0
+rpa pas pa 50
+vpab pabs 0 dc 0
+rpab pabs pab 50
+vrst rsts 0 dc 0
+rrst rsts rst 50
+
+* First integrator outputs, held at vcm
+vx1p vcms x1ps dc 0
+rx1p x1ps x1p 50
+vx1n vcms x1ns dc 0
+rx1n x1ns x1n 50
+
+* Second integrator
+xsw2 x1p x1n vcm rst p1 p1b p1d p1db p2 p2b p2d p2db
++ botp botn topp topn sump sumn x2n x2p vdda 0 int2_switches
+xcaps2 botp botn topp topn sump sumn x2n x2p 0 int2_caps
+xota inpf innf otap otan cmc vbcm ib vdda 0 ota2
+xcmfb x2n x2p cmc vcm vbcm p1 p1b p2 p2b vdda 0 cmfb2
+
+* Adder, loaded by the seven comparator inputs
+xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
+cyp yp 0 200f
+cyn yn 0 200f
+
+* DC paths for nodes that only capacitors hold
+* Each gigaohm sits far below the loop crossover and only fixes the operating point.
+rdcp sump x2p 1g
+rdcn sumn x2n 1g
+rdcyp yp vcm 1g
+rdcyn yn vcm 1g
+bcmdc cmdc 0 v = v(vbcm) + 0.5*(v(x2p) + v(x2n)) - v(vcm)
+rcmdc cmdc cmc 1g
+
+* Loop probes, a voltage in series and a current into the side that leads around the loop
+* The common-mode loop is broken at the outputs, where the CMFB path and the
+* weaker positive path through the input pair's tail both pass.
+vdmp inpf sump dc 0 ac 0
+vdmn innf sumn dc 0 ac 0
+idmp 0 inpf dc 0 ac 0
+idmn 0 innf dc 0 ac 0
+vcmp x2n otap dc 0 ac 0
+vcmn x2p otan dc 0 ac 0
+icmp 0 x2n dc 0 ac 0
+icmn 0 x2p dc 0 ac 0
+
+* Start the operating point near the working bias
+.nodeset v(x2p)=1.5 v(x2n)=1.5 v(otap)=1.5 v(otan)=1.5 v(sump)=1.5 v(sumn)=1.5 v(inpf)=1.5 v(innf)=1.5
+.nodeset v(cmc)=0.8 v(vbcm)=0.83 v(ib)=0.92 v(xota.tail)=2.28
+.nodeset v(xota.pbias)={vdd-0.9} v(xota.pcasc)={vdd-1.3} v(xota.pcm)={vdd-0.89}
+.nodeset v(xota.abp)={vdd-1.95} v(xota.abp1)={vdd-0.77} v(xota.abn)=1.66 v(xota.abn1)=0.78
+.nodeset v(xota.nsink)=0.83 v(xota.ncasc)=1.28 v(xota.folda)=0.41 v(xota.foldb)=0.41
+.nodeset v(xota.ya)=0.77 v(xota.yb)=0.77 v(xota.xa)={vdd-0.77} v(xota.xb)={vdd-0.77}
+.nodeset v(xota.psa)={vdd-0.3} v(xota.psb)={vdd-0.3}
+
+.control
+set num_threads=1
+option method=gear reltol=1e-4
+save vdda inpf innf x2p x2n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
+
+* Levels of p1, p2 and rst in phi1, phi2, reset in phi1 and reset in phi2
+compose phase1 values 1 0 1 0
+compose phase2 values 0 1 0 1
+compose reset values 0 0 1 1
+set configs = ( phi1 phi2 reset_phi1 reset_phi2 )
+
+* Read the supply of this corner
+op
+let supply = v(vdda)
+set supply = "$&supply"
+
+foreach n 1 2 3 4
+  set config = $configs[$n]
+  let k = $n - 1
+
+  * Set the static phases
+  let high1 = $supply*phase1[k]
+  let low1 = $supply - high1
+  let high2 = $supply*phase2[k]
+  let low2 = $supply - high2
+  let highr = $supply*reset[k]
+  alter vp1 dc = $&high1
+  alter vp1d dc = $&high1
+  alter vpa dc = $&high1
+  alter vp1b dc = $&low1
+  alter vp1db dc = $&low1
+  alter vpab dc = $&low1
+  alter vp2 dc = $&high2
+  alter vp2d dc = $&high2
+  alter vp2b dc = $&low2
+  alter vp2db dc = $&low2
+  alter vrst dc = $&highr
+
+  * Differential loop, voltage then current injection
+  alter vdmp acmag = 1
+  alter vdmn acmag = -1
+  ac dec 10 1 3g
+  let vf1 = (v(inpf) - v(innf))/2
+  let iv1 = (i(vdmp) - i(vdmn))/2
+  set first = $curplot
+  alter vdmp acmag = 0
+  alter vdmn acmag = 0
+  alter idmp acmag = 1
+  alter idmn acmag = -1
+  ac dec 10 1 3g
+  let vf2 = (v(inpf) - v(innf))/2
+  let iv2 = (i(vdmp) - i(vdmn))/2
+  * Combine the two injections into the return ratio (Tian's method)
+  let loop = -1/(1 - 1/(2*({$first}.iv1*vf2 - {$first}.vf1*iv2) + {$first}.vf1 + iv2))
+  set name = dm_{$config}.txt
+  wrdata $name loop
+  alter idmp acmag = 0
+  alter idmn acmag = 0
+
+  * Common-mode loop at the outputs
+  alter vcmp acmag = 1
+  alter vcmn acmag = 1
+  ac dec 10 1 3g
+  let vf1 = (v(x2n) + v(x2p))/2
+  let iv1 = (i(vcmp) + i(vcmn))/2
+  set first = $curplot
+  alter vcmp acmag = 0
+  alter vcmn acmag = 0
+  alter icmp acmag = 1
+  alter icmn acmag = 1
+  ac dec 10 1 3g
+  let vf2 = (v(x2n) + v(x2p))/2
+  let iv2 = (i(vcmp) + i(vcmn))/2
+  * Combine the two injections into the return ratio (Tian's method)
+  let loop = -1/(1 - 1/(2*({$first}.iv1*vf2 - {$first}.vf1*iv2) + {$first}.vf1 + iv2))
+  set name = cm_{$config}.txt
+  wrdata $name loop
+  alter icmp acmag = 0
+  alter icmn acmag = 0
+
+  echo "ota2_loop: $config done"
+end
+.endc
+.end

@@ -1,0 +1,96 @@
+"""Reading event tables and the convert bench's own figures."""
+
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from nowel_tally.events import bus_value, read_eprint
+from nowel_tally.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def load_convert():
+    spec = importlib.util.spec_from_file_location("convert", ROOT / "benches" / "convert.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+TABLE = """
+**** Results Data ****
+
+Time or Step
+a
+b
+c
+
+
+0.000000000e+00    0s    0s    1s
+1.000000000e-09    1s    0s    1s
+2.000000000e-09    1s    1s    0s
+"""
+
+
+def test_read_eprint_and_bus(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text(TABLE)
+    rows = read_eprint(path, ["a", "b", "c"])
+    assert [t for t, _ in rows] == [0.0, 1e-9, 2e-9]
+    assert bus_value(rows[0][1], ["a", "b", "c"]) == 1
+    assert bus_value(rows[1][1], ["a", "b", "c"]) == 5
+    assert bus_value(rows[2][1], ["c", "b", "a"]) == 3
+
+
+def test_read_eprint_rejects_bad_tables(tmp_path):
+    unknown = tmp_path / "unknown.txt"
+    unknown.write_text(TABLE.replace("1s    0s    1s", "Us    0s    1s"))
+    rows = read_eprint(unknown, ["a", "b", "c"])
+    with pytest.raises(MeasureError):
+        bus_value(rows[1][1], ["a", "b", "c"])
+
+    short = tmp_path / "short.txt"
+    short.write_text(TABLE.replace("1s    1s    0s", "1s    1s"))
+    with pytest.raises(MeasureError):
+        read_eprint(short, ["a", "b", "c"])
+
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text(TABLE.replace("1s    1s    0s", "1s    x1    0s"))
+    with pytest.raises(MeasureError):
+        read_eprint(garbled, ["a", "b", "c"])
+
+    with pytest.raises(MeasureError):
+        read_eprint(tmp_path / "missing.txt", ["a"])
+
+
+def test_select_edges_counts_only_phase2(tmp_path):
+    convert = load_convert()
+    names = convert.SELECT_NAMES + ["phase2", "phase2d"]
+    rows = [
+        "0.0 " + " ".join(["0s"] * 7) + " 0s 0s",
+        "1e-9 " + " ".join(["1s"] + ["0s"] * 6) + " 0s 0s",      # phi1: not counted
+        "2e-9 " + " ".join(["1s"] + ["0s"] * 6) + " 1s 1s",
+        "3e-9 " + " ".join(["1s", "1s"] + ["0s"] * 5) + " 1s 1s",  # one edge in phi2
+        "4e-9 " + " ".join(["1s", "1s"] + ["0s"] * 5) + " 0s 1s",
+        "5e-9 " + " ".join(["0s", "1s", "1s"] + ["0s"] * 4) + " 0s 1s",  # two in phi2d
+        "6e-9 " + " ".join(["0s", "1s", "1s"] + ["0s"] * 4) + " 0s 0s",
+        "7e-9 " + " ".join(["0s"] * 7) + " 0s 0s",                 # after: not counted
+    ]
+    path = tmp_path / "select.txt"
+    path.write_text("\n".join(rows) + "\n")
+    assert len(read_eprint(path, names)) == 8
+    assert convert.select_edges(tmp_path) == 3
+
+
+def test_power_from_currents(tmp_path):
+    convert = load_convert()
+    # 1 mA from 3.3 V, 0.1 mA from 1.2 V, 10 uA from each reference
+    (tmp_path / "currents.txt").write_text("supply_currents = -1e-3 -1e-4 -1e-5 1e-5 0\n")
+    assert convert.power_mw(tmp_path, 3.3, 1.2) == pytest.approx(3.3 + 0.12 + 0.02 - 0.01)
+    (tmp_path / "currents.txt").write_text("supply_currents = -1e-3 -1e-4\n")
+    with pytest.raises(MeasureError):
+        convert.power_mw(tmp_path, 3.3, 1.2)
+    (tmp_path / "currents.txt").write_text("supply_currents = $&idda 0 0 0 0\n")
+    with pytest.raises(ValueError):
+        convert.power_mw(tmp_path, 3.3, 1.2)
