@@ -9,7 +9,7 @@ RTL := rtl/nowel_tally_cosim.sv rtl/nowel_tally_logic.sv rtl/sequencer.sv rtl/dw
 COSIM := build/cosim/nowel_tally_cosim.so
 SHIM := /usr/local/share/ngspice/scripts/src
 
-.PHONY: all cosim lint convert bench test signoff dac_hold clean
+.PHONY: all cosim lint convert bench offset test signoff dac_hold clean
 
 all: cosim
 
@@ -33,6 +33,10 @@ convert: $(COSIM)
 
 bench: $(COSIM)
 	signoff sim signoff/nowel_tally.toml $(BENCH) --corner $(CORNER)
+
+# The 20-sample offset row is left out of CI for its run time.
+offset: $(COSIM)
+	signoff sim signoff/nowel_tally.toml offset --samples 20
 
 dac_hold: $(COSIM)
 	$(PYTHON) benches/convert.py --hold 3 --corner ff_cold

@@ -19,9 +19,10 @@ from nowel_tally.events import bus_value, read_eprint  # noqa: E402
 PERIOD_NS = 1e3 / 6.144
 FIRST_EDGE_NS = 20.0
 RAMP_NS = 100.0
-RESET_RELEASE_EDGE = 8
+RESET_RELEASE_EDGE = 5
 FIRST_CONVERSION_EDGE = RESET_RELEASE_EDGE + 5
 RESET_CYCLES = 2
+LOGIC_DELAY_NS = 5.0
 CYCLES = {"fast": 64, "precise": 256}
 LEAF_CELLS = ["bias", "phase_gen", "level_up", "ota", "cmfb", "int1_switches", "int1_caps",
               "ota2", "cmfb2", "int2_switches", "int2_caps", "adder", "ladder", "comparator"]
@@ -55,7 +56,7 @@ def input_source(inputs, cycles, vcm, sign):
     return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
 
-SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=7"
+SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3"
 
 
 def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
@@ -115,8 +116,11 @@ xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
 xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
 
 * logic
-.model logic d_cosim simulation="{COSIM}" delay=100p
-.model to_digital adc_bridge in_low={{vddd/2}} in_high={{vddd/2}} rise_delay=10p fall_delay=10p
+* d_cosim cannot undo a step, and an output due earlier than the step it
+* arrives in makes it cut the step back, down to ngspice's smallest. Outputs
+* 5 ns after their input, longer than the 2 ns maximum step, avoid that.
+.model logic d_cosim simulation="{COSIM}" delay={LOGIC_DELAY_NS}n
+.model to_digital adc_bridge in_low={{0.4*vddd}} in_high={{0.6*vddd}} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={{vddd}} t_rise=200p t_fall=200p
 {forced}
 abridge_in [clk rst_n start mode {therm}] [clk_d rst_d start_d mode_d {therm_d}] to_digital
@@ -128,7 +132,7 @@ abridge_out [{sel_d} int_rst] [{sel_a} rst_a] to_analog
 .ic v(xmod.xint1.cmc)=0.8 v(xmod.xint2.cmc)=0.8
 
 * select edges in phi2
-.model to_digital_hv adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=1p fall_delay=1p
+.model to_digital_hv adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p
 abridge_sel [{holds} xmod.p2 xmod.p2d] [{select_d} phase2 phase2d] to_digital_hv
 
 .control
@@ -138,7 +142,8 @@ save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 {integrator}tran 2n {stop_ns:.3f}n 0 2n uic
 {hold_write}eprint valid busy int_rst {data} > data.txt
 eprint {select_d} phase2 phase2d > select.txt
-let power_from = {edge_ns(conversion_edges(1, cycles)) if len(inputs) > 1 else edge_ns(conversion_edges(0, cycles))}n
+eprint clk_d {therm_d} > therm.txt
+let power_from = {edge_ns(conversion_edges(0, cycles))}n
 meas tran idda avg i(vvdda) from=power_from to={stop_ns:.3f}n
 meas tran iddd avg i(vvddd) from=power_from to={stop_ns:.3f}n
 meas tran irefp avg i(vvrefp) from=power_from to={stop_ns:.3f}n
@@ -162,9 +167,9 @@ def results(run_dir, inputs, cycles):
     rows = read_eprint(run_dir / "data.txt", ["valid", "busy", "int_rst"] + DATA_BITS)
 
     # the first integration cycle must start where the schedule puts it
-    integration_start = edge_ns(conversion_edges(0, cycles) + RESET_CYCLES) * 1e-9
+    integration_start = (edge_ns(conversion_edges(0, cycles) + RESET_CYCLES) + LOGIC_DELAY_NS) * 1e-9
     falls = [t for (t, s), (_, before) in zip(rows[1:], rows) if s["int_rst"] == 0 and before["int_rst"] == 1]
-    if not falls or abs(falls[0] - integration_start) > 5e-9:
+    if not falls or abs(falls[0] - integration_start) > 1e-9:
         raise measure.MeasureError(f"integration starts at {falls[:1]}, expected {integration_start:.4e} s")
 
     codes = []
@@ -219,6 +224,7 @@ def main():
     parser.add_argument("--mode", choices=CYCLES, default="fast")
     parser.add_argument("--figures", choices=["convert", "offset", "code"], default="convert")
     parser.add_argument("--options", default=SPICE_OPTIONS, help="ngspice options")
+    parser.add_argument("--one-transient", action="store_true", help="convert every input in one transient")
     parser.add_argument("--hold", type=int, metavar="CODE", help="drive the logic with a constant code")
     parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
     parser.add_argument("--dir", type=Path, help="hand runs only: run folder")
@@ -250,26 +256,45 @@ def main():
         vdd = float(corner["vdd"])
         vddd = float(corner["params"]["vddd"])
 
-    last_edge = conversion_edges(len(inputs), cycles) + 1
-    stop_ns = edge_ns(last_edge) + PERIOD_NS / 2
-    deck = run_dir / "convert.sp"
-    if args.hold is not None:
-        inputs = [(2 * args.hold - 7) / 7]
-        last_edge = conversion_edges(1, cycles) - 1
-        stop_ns = edge_ns(last_edge)
-    deck.write_text(deck_text(header, netlist, inputs, cycles, stop_ns, args.mode, args.hold, args.options))
+    if args.figures == "offset" and os.environ.get("CI") == "true":
+        sys.exit("convert: the offset bench is not run in CI, because its 20 mismatch samples take "
+                 "about 8 CPU hours with the stock ngspice; run make offset")
 
-    print(f"convert: {len(inputs)} {args.mode} conversions, {stop_ns / 1e3:.1f} us, in {run_dir}", file=sys.stderr)
-    started = time.process_time()
+    # one transient for each input, run side by side
+    if args.hold is not None:
+        groups = [[(2 * args.hold - 7) / 7]]
+    elif args.one_transient:
+        groups = [inputs]
+    else:
+        groups = [[vin] for vin in inputs]
+    runs = []
+    for index, group in enumerate(groups):
+        folder = run_dir if len(groups) == 1 else run_dir / f"input{index}"
+        folder.mkdir(parents=True, exist_ok=True)
+        if args.hold is not None:
+            stop_ns = edge_ns(conversion_edges(1, cycles) - 1)
+        else:
+            stop_ns = edge_ns(conversion_edges(len(group), cycles) + 1) + PERIOD_NS / 2
+        deck = folder / "convert.sp"
+        deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, args.options))
+        print(f"convert: {len(group)} {args.mode} conversion(s) of {group} V, {stop_ns / 1e3:.1f} us, in {folder}",
+              file=sys.stderr)
+        log = open(folder / "convert.log", "w")
+        runs.append((folder, group, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                                     stdout=log, stderr=subprocess.STDOUT), log))
+
     wall = time.time()
-    with open(run_dir / "convert.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_dir, env=env, stdout=log, stderr=subprocess.STDOUT)
+    failed = []
+    for folder, group, process, log in runs:
+        process.wait()
+        log.close()
+        if process.returncode != 0 or "simulation(s) aborted" in (folder / "convert.log").read_text():
+            failed.append(f"{folder / 'convert.log'} (exit {process.returncode})")
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
-    log_text = (run_dir / "convert.log").read_text()
-    if result.returncode != 0 or "rror" in log_text and "simulation(s) aborted" in log_text:
-        sys.exit(f"convert: ngspice failed (exit {result.returncode}), see {run_dir / 'convert.log'}")
+    if failed:
+        sys.exit("convert: ngspice failed, see " + ", ".join(failed))
 
     try:
         if args.hold is not None:
@@ -277,20 +302,27 @@ def main():
             print(f"select_edges = {select_edges(run_dir)}")
             print(f"cpu_s = {cpu:.1f}")
             return
-        codes = results(run_dir, inputs, cycles)
+        codes = []
+        powers = []
+        edges = 0
+        for folder, group, _, _ in runs:
+            codes += results(folder, group, cycles)
+            powers.append(power_mw(folder, vdd, vddd))
+            edges += select_edges(folder)
         for vin, code in zip(inputs, codes):
-            print(f"convert: input {vin:+.4f} V gives code {code}, {measure.code_to_voltage(code, cycles):+.6f} V", file=sys.stderr)
+            print(f"convert: input {vin:+.4f} V gives code {code}, {measure.code_to_voltage(code, cycles):+.6f} V",
+                  file=sys.stderr)
         if args.figures == "offset":
             print(f"offset_mv = {1e3 * (measure.code_to_voltage(codes[0], cycles) - inputs[0]):.4f}")
         elif args.figures == "code":
-            for vin, code in zip(inputs, codes):
+            for code in codes:
                 print(f"code = {code}")
                 print(f"voltage = {measure.code_to_voltage(code, cycles):.6f}")
         else:
             print(f"code_error_pct = {measure.code_error_pct(inputs, codes, cycles):.5f}")
             print(f"residual_pct = {measure.residual_pct(inputs, codes, cycles):.5f}")
-            print(f"power_mw = {power_mw(run_dir, vdd, vddd):.4f}")
-            print(f"select_edges = {select_edges(run_dir)}")
+            print(f"power_mw = {sum(powers) / len(powers):.4f}")
+            print(f"select_edges = {edges}")
         print(f"cpu_s = {cpu:.1f}")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
         sys.exit(f"convert: {error}")

@@ -7,23 +7,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from nowel_tally.measure import MeasureError, phase_margin, read_wrdata, unity_frequency
+from nowel_tally.measure import MeasureError, lowest, phase_margin, read_wrdata, unity_frequency
 
 CONFIGS = ("phi1", "phi2", "reset_phi1", "reset_phi2")
 
 
 def worst_margin(run_dir, loop, label):
     """Lowest phase margin of one loop over every configuration."""
-    worst = None
+    margins = {}
     for config in CONFIGS:
         freq, real, imag = read_wrdata(run_dir / f"{loop}_{config}.txt", columns=3)
         gain = real + 1j * imag
-        margin = phase_margin(freq, gain)
+        margins[config] = phase_margin(freq, gain)
         crossing = unity_frequency(freq, gain)
-        print(f"{label}: {loop} {config} {margin:.1f} deg at {crossing / 1e6:.1f} MHz", file=sys.stderr)
-        if worst is None or margin < worst:
-            worst = margin
-    return worst
+        print(f"{label}: {loop} {config} {margins[config]:.1f} deg at {crossing / 1e6:.1f} MHz", file=sys.stderr)
+    return lowest(margins)[1]
 
 
 def main(label="ota_loop"):

@@ -36,6 +36,29 @@ Run time
    the rest. On 1.2 us of the converter this took 7,700 time points in 90 s
    where 0.1 ns took 17,700 in 165 s (reltol 1e-3, tt).
 
+   ngspice also cuts trtol from 7 to 1 when XSPICE devices are present, which
+   the bridges and d_cosim are. ``xtrtol=7`` restores it. On 2.8 us of the
+   converter (17 cycles, tt) this cut the time points from 20,535 to 5,349
+   with trapezoidal integration, and the time from 177 s to 80 s. With
+   xtrtol 5 and 7, and with Gear and xtrtol 7, the transients stopped with a
+   timestep too small at the phi1 and strobe edges, within 1 to 11 us. With
+   trapezoidal integration and ``xtrtol=3`` the same decks ran through, so the
+   convert bench uses that.
+
+Stock ngspice
+   CI runs the stock ngspice build, which took 3.2 times as long as the
+   session build on 2.8 us of the converter (201 s against 63 s) and 6.8
+   times as long on the settle deck. Three conversions in one transient
+   would take over an hour a corner in CI, so the convert bench runs each
+   input in its own transient, side by side, and each transient holds one
+   conversion after the start-up. ``--one-transient`` keeps the back-to-back
+   run for hand use.
+
+d_cosim outputs
+   d_cosim cannot undo a time step. When an output falls due earlier than the
+   step it arrives in, it cuts the step back, at worst to ngspice's smallest.
+   Its delay is set to 5 ns, longer than the 2 ns maximum step.
+
 DAC driver size
    The first DAC driver gated each reference switch with its own NAND or NOR,
    32 transistors a unit. A reference mux that follows the latched select,
@@ -79,9 +102,33 @@ Bias supply sensitivity
    The outputs moved 3 to 4 % over VDDA 3.0 to 3.6 V. Doubled channel lengths
    (PMOS 8 um, NMOS 4 um) bring it to 1.5 to 1.8 %.
 
-Bottom-plate phases
-   p2d fell only 0.13 ns after p2. The bottom-plate delay inverters now use
-   L = 1.2 um and give 0.4 to 0.6 ns (phase_gen bench, tt and ff_cold).
+Phase generator sized for 1 pF
+   The first phase generator drove 1 pF on each of its 12 outputs and drew
+   about 300 uA, twice the budget of the phases, level shifters and switch
+   drivers together. With the real switch-gate loads in its bench it was
+   resized from 86 to 45 transistors and draws 31.8 uA at tt (phase_gen
+   bench). Each phase is now a NAND and a chain of four inverters, so a
+   phase, its complement, its delayed copy and the delayed complement always
+   switch in that order.
+
+Non-overlap
+   Feeding p2db straight back to the phi1 NAND left 0.53 ns between the
+   phases at tt. Slow feedback inverters (0.5/3 um) set the gap to 1.3 ns at
+   ff_cold and 1.9 ns at tt. With 4 um the ``uic`` start stopped at ss_cold
+   with a timestep too small.
+
+Adder reset delay
+   pa came 12.3 ns after the strobe at ff_cold, short of the 15 ns that the
+   timing needs. The ramp capacitor was raised to 170 fF.
+
+rppd in the adder reset ramp
+   Converter transients stopped with "timestep too small" while the pa ramp
+   was being charged through rppd, at the start of the charge and where the
+   ramp crossed the inverter threshold (seen at tt with trapezoidal and with
+   Gear integration). The same transient with an ideal resistor in its place
+   ran on. A 0.5/4 um PMOS with its gate at ground now charges the ramp. The
+   delay moves more with the MOS corner and is 15.7 ns at ff_cold, 26.1 ns at
+   tt and 41.9 ns at ss_hot (phase_gen bench), inside phi1 at every corner.
 
 Level shifter fall delay
    The fall delay reached 3.8 ns at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V
