@@ -22,7 +22,7 @@ RAMP_NS = 100.0
 RESET_RELEASE_EDGE = 5
 FIRST_CONVERSION_EDGE = RESET_RELEASE_EDGE + 5
 RESET_CYCLES = 2
-LOGIC_DELAY_NS = 5.0
+LOGIC_DELAY_NS = 0.1
 CYCLES = {"fast": 64, "precise": 256}
 LEAF_CELLS = ["bias", "phase_gen", "level_up", "ota", "cmfb", "int1_switches", "int1_caps",
               "ota2", "cmfb2", "int2_switches", "int2_caps", "adder", "ladder", "comparator"]
@@ -116,9 +116,6 @@ xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
 xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
 
 * logic
-* d_cosim cannot undo a step, and an output due earlier than the step it
-* arrives in makes it cut the step back, down to ngspice's smallest. Outputs
-* 5 ns after their input, longer than the 2 ns maximum step, avoid that.
 .model logic d_cosim simulation="{COSIM}" delay={LOGIC_DELAY_NS}n
 .model to_digital adc_bridge in_low={{0.4*vddd}} in_high={{0.6*vddd}} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={{vddd}} t_rise=200p t_fall=200p
@@ -182,14 +179,24 @@ def results(run_dir, inputs, cycles):
 
 
 def select_edges(run_dir):
-    """Edges of the latched selects while phi2 or phi2d is high."""
-    rows = read_eprint(run_dir / "select.txt", SELECT_NAMES + ["phase2", "phase2d"])
+    """Edges of the latched selects while phi2 or phi2d is high.
+
+    A bridge reads a node between its thresholds as unknown, so each node
+    keeps its last known level until it settles on the other.
+    """
+    names = SELECT_NAMES + ["phase2", "phase2d"]
+    rows = read_eprint(run_dir / "select.txt", names)
+    known = {name: None for name in names}
     edges = 0
-    for (_, states), (_, before) in zip(rows[1:], rows):
-        in_phase2 = before["phase2"] == 1 or before["phase2d"] == 1
-        changed = sum(1 for name in SELECT_NAMES if states[name] != before[name])
-        if in_phase2 and changed:
-            edges += changed
+    for _, states in rows:
+        in_phase2 = known["phase2"] == 1 or known["phase2d"] == 1
+        for name in SELECT_NAMES:
+            level = states[name]
+            if level is not None and known[name] is not None and level != known[name] and in_phase2:
+                edges += 1
+        for name in names:
+            if states[name] is not None:
+                known[name] = states[name]
     return edges
 
 

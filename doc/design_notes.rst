@@ -54,10 +54,14 @@ Stock ngspice
    conversion after the start-up. ``--one-transient`` keeps the back-to-back
    run for hand use.
 
-d_cosim outputs
-   d_cosim cannot undo a time step. When an output falls due earlier than the
-   step it arrives in, it cuts the step back, at worst to ngspice's smallest.
-   Its delay is set to 5 ns, longer than the 2 ns maximum step.
+d_cosim output delay
+   d_cosim cannot undo a time step, and it cuts a step back when an output
+   falls due inside it. A 5 ns output delay was tried to keep that from
+   happening. The 0 V conversion at tt then read 21 mV high: its code
+   sequence held the 4, 2, 5, 3 limit cycle but for one burst of 5, 5, 5, 1
+   in the eighth cycle. With a 0.1 ns delay the same conversion gave exactly
+   the ideal code. The cause of the burst was not found. The bench uses 0.1
+   ns, and the 5 ns case is kept here as an open question.
 
 DAC driver size
    The first DAC driver gated each reference switch with its own NAND or NOR,

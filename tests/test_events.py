@@ -94,3 +94,17 @@ def test_power_from_currents(tmp_path):
     (tmp_path / "currents.txt").write_text("supply_currents = $&idda 0 0 0 0\n")
     with pytest.raises(ValueError):
         convert.power_mw(tmp_path, 3.3, 1.2)
+
+
+def test_select_edges_reads_through_unknown(tmp_path):
+    convert = load_convert()
+    rows = [
+        "0.0 " + " ".join(["1s"] + ["0s"] * 6) + " 1s 1s",
+        "1e-9 " + " ".join(["Us"] + ["0s"] * 6) + " 1s 1s",
+        "2e-9 " + " ".join(["0s"] + ["0s"] * 6) + " 1s 1s",    # one edge through unknown
+        "3e-9 " + " ".join(["0s"] + ["0s"] * 6) + " 0s 0s",
+        "4e-9 " + " ".join(["Us"] + ["0s"] * 6) + " 0s 0s",
+        "5e-9 " + " ".join(["0s"] + ["0s"] * 6) + " 0s 0s",    # no edge, and in phi1
+    ]
+    (tmp_path / "select.txt").write_text("\n".join(rows) + "\n")
+    assert convert.select_edges(tmp_path) == 1
