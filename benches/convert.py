@@ -57,6 +57,9 @@ def input_source(inputs, cycles, vcm, sign):
 
 
 SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3"
+# A transient that stops with a timestep too small is run again with the
+# next set, because the stop depends on the step sequence near a sharp edge.
+FALLBACK_OPTIONS = ["method=gear reltol=1e-3 xtrtol=3", "method=gear reltol=1e-3", "method=trap reltol=1e-3"]
 
 
 def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
@@ -282,21 +285,38 @@ def main():
             stop_ns = edge_ns(conversion_edges(1, cycles) - 1)
         else:
             stop_ns = edge_ns(conversion_edges(len(group), cycles) + 1) + PERIOD_NS / 2
-        deck = folder / "convert.sp"
-        deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, args.options))
         print(f"convert: {len(group)} {args.mode} conversion(s) of {group} V, {stop_ns / 1e3:.1f} us, in {folder}",
               file=sys.stderr)
-        log = open(folder / "convert.log", "w")
-        runs.append((folder, group, subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                                     stdout=log, stderr=subprocess.STDOUT), log))
+        runs.append((folder, group, stop_ns))
 
     wall = time.time()
-    failed = []
-    for folder, group, process, log in runs:
-        process.wait()
-        log.close()
-        if process.returncode != 0 or "simulation(s) aborted" in (folder / "convert.log").read_text():
-            failed.append(f"{folder / 'convert.log'} (exit {process.returncode})")
+    pending = list(runs)
+    broken = []
+    for options in [args.options] + FALLBACK_OPTIONS:
+        started = []
+        for folder, group, stop_ns in pending:
+            deck = folder / "convert.sp"
+            deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, options))
+            log = open(folder / "convert.log", "w")
+            started.append((folder, group, stop_ns, log, subprocess.Popen(
+                ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
+        pending = []
+        for folder, group, stop_ns, log, process in started:
+            process.wait()
+            log.close()
+            text = (folder / "convert.log").read_text()
+            if process.returncode == 0 and "simulation(s) aborted" not in text:
+                continue
+            if "Timestep too small" in text:
+                print(f"convert: {folder.name} stopped with a timestep too small under {options}", file=sys.stderr)
+                kept = folder / f"convert.stopped{len(list(folder.glob('convert.stopped*')))}.log"
+                (folder / "convert.log").rename(kept)
+                pending.append((folder, group, stop_ns))
+            else:
+                broken.append(f"{folder / 'convert.log'} (exit {process.returncode})")
+        if not pending:
+            break
+    failed = broken + [f"{folder} (a timestep too small under every option set)" for folder, _, _ in pending]
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
@@ -312,7 +332,7 @@ def main():
         codes = []
         powers = []
         edges = 0
-        for folder, group, _, _ in runs:
+        for folder, group, _ in runs:
             codes += results(folder, group, cycles)
             powers.append(power_mw(folder, vdd, vddd))
             edges += select_edges(folder)

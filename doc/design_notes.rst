@@ -71,6 +71,53 @@ DAC driver size
    widened to 8 um (pmos) and 4 um (nmos) to keep the series resistance at
    2.2 kohm (vrefp) and 1.0 kohm (vrefn) at tt.
 
+Integrator OTAs
+---------------
+
+Mirror ratios
+   A 1 um wide diode mirrored into 4.5 um fingers moved the ratio by 40 %
+   (12.7 at tt, 9.6 at ss_cold) through the narrow-width effect. Each mirror
+   family now uses one finger width, which keeps the ratio within about 1 %.
+
+PMOS cascodes in triode
+   The cascode bias diode (0.5/3 um) was far too weak and left 0.06 V across
+   the cascodes, so the gain was 76 dB. A 1/1.2 um diode with the PMOS
+   sources at 1 uA/um fixed it.
+
+First-stage gain
+   The first common-mode injector had its source on the folding node and
+   loaded it with 1/gm, which held the first-stage gain at 84. cmc now drives
+   an NMOS whose PMOS mirror injects the current, and with 2 um sinks and a
+   0.6 um output NMOS the DC gain is about 100 dB.
+
+Quiescent current
+   The class-AB replicas set 63 uA a side where 50 uA was meant, and the cell
+   drew 368 uA. The floating-NMOS replica now runs at half density.
+
+Phase margin after the output cut
+   The lower output current cost about 9 degrees. Rz was raised from 1.5 to
+   3.9 kohm, which gave back 77 to 78 degrees in phi2.
+
+Operating point of the loop benches
+   Without nodesets the operating point landed with the outputs at 0 V, and
+   in reset every stepping method failed. Nodesets on the OTA's inner nodes
+   fixed both.
+
+Common-mode return ratio at 180 degrees
+   Broken at cmc, the common-mode loop also saw the positive path through the
+   input pair's tail, so its return ratio started at 180 degrees. The loop is
+   broken at the outputs, which see every common-mode path.
+
+CMFB start
+   cmc has no DC path, so a transient that starts from zero leaves it at 0 V.
+   The settle bench starts from an initial condition and three reset cycles,
+   and the convert bench sets cmc to 0.8 V at the start.
+
+Switch kick in the settling window
+   The final value was first read at the 90 % point of the phi2 fall, after
+   the switches had begun to kick the output by 4 mV. The window now ends
+   0.5 ns before phi2 starts to fall.
+
 Quantizer
 ---------
 
@@ -88,6 +135,28 @@ Comparator current
    The half-width NMOS mirror gave 2.8 uA, not 2.5 uA, and the comparator drew
    15.0 uA at tt. Tails narrowed from 2 to 1.8 um bring it to 13.9 uA
    (comparator bench, tt).
+
+Comparator size
+   The first comparator had 40 transistors, and seven of them were a third
+   of the converter's. The second has 28. A StrongARM with NMOS inputs is
+   clocked by the strobe itself, and a keeper on VDDD, written by two PMOS
+   from the latch outputs, replaces the buffers, the SR latch and the output
+   inverter. Its decision takes 4.2 ns at ss_hot and its offset sigma on 20
+   seeds is 3.54 mV, against 2.1 ns and 4.22 mV for the first one.
+
+Comparator with NMOS preamplifier
+   With NMOS inputs the 1/10 um PMOS loads could not carry 5 uA and the
+   decision took 18.6 ns, and hv NMOS match worse (7 mV um against 4.5). The
+   preamplifier kept its PMOS inputs.
+
+Merged preamplifier tails
+   One tail for both pairs stops each pair's source from following its input
+   and raised the input capacitance from 31 to 44 fF. The two tails stayed.
+
+Floating latch drains
+   Without their resets the StrongARM's input drains float while the strobe
+   is low, and ngspice's evaluation time at ss_cold tripled. The resets
+   stayed, and the cross-coupled preamplifier loads were dropped instead.
 
 Ladder span
    The measured adder attenuation was 0.1032 where 0.1019 was estimated, so

@@ -87,6 +87,22 @@ Run the sign-off:
 Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failing item is listed, with its reason, in `signoff/pending`.
 
+## Run time and the CI plan
+
+ngspice evaluates about 700 PSP transistors at each time point, and a fast
+conversion with its start-up takes about 5 CPU minutes on the session build
+of ngspice 45 and about 3.2 times as long on the stock build that CI runs.
+The convert bench therefore runs its three inputs as three transients side by
+side, each with one conversion after the start-up (`--one-transient` runs
+them back to back in one transient instead). CI runs every bench at every
+corner that its rows name, except the 20-sample offset row, whose samples
+would take about 8 CPU hours on the stock build. `make offset` runs it, and
+the figures of the last such run are in `doc/recorded_runs.rst`.
+
+`power_mw` counts VDDA, VDDD and the three references. The power of the logic
+itself is not in it, because the logic runs in d_cosim and has no transistor
+netlist until its flow exists.
+
 ## Layout of the repository
 
 | Folder | Contents |
