@@ -63,6 +63,20 @@ d_cosim output delay
    the ideal code. The cause of the burst was not found. The bench uses 0.1
    ns, and the 5 ns case is kept here as an open question.
 
+Transients that stop
+   Even with trapezoidal integration and xtrtol 3, about one transient in six
+   stopped with a timestep too small near a phase edge (two of twelve in the
+   four-corner run). A stopped transient is run again with Gear and xtrtol
+   3, then Gear with the default trtol, then trapezoidal with the default
+   trtol. The stopped logs are kept as ``convert.stoppedN.log``.
+
+Offset over budget
+   The 20-sample offset run gave a sigma of 4.3 mV on the 17 samples that
+   gave a figure, against the 2 mV of the plan, so abs(mean) + 3 sigma is
+   14.3 mV against the 12 mV limit. The input pair alone accounts for about
+   1.2 mV, so the folding sinks and the output stage are the next suspects.
+   This is left for the mismatch work.
+
 DAC driver size
    The first DAC driver gated each reference switch with its own NAND or NOR,
    32 transistors a unit. A reference mux that follows the latched select,

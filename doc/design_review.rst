@@ -23,8 +23,9 @@ listed here with its fix and with the test or run that now covers it.
      - Each DAC driver holds its select in a latch that is transparent only
        while phi1 is high (int1_switches).
      - ``make dac_hold`` (constant code 3, ff_cold and ss at VDDD 1.08 V with
-       VDDA 3.6 V), and the ``select_edges`` figure of the convert bench,
-       which counts latched-select edges while phi2 or phi2d is high.
+       VDDA 3.6 V, recorded in ``doc/recorded_runs.rst``), and the
+       ``select_edges`` figure of the convert bench, which counts
+       latched-select edges while phi2 or phi2d is high. Both read 0.
    * - 2
      - Counting on the N integration rises takes the reset-cycle code in
        place of the first code, with the largest weight N(N+1)/2, and drops
@@ -45,8 +46,9 @@ listed here with its fix and with the test or run that now covers it.
      - serious
      - Aim for at least 65 degrees in phi2 at ss_hot and ss_cold, counting
        the top-plate switch pole, with at least 60 MHz at the slow corners.
-     - settle bench, run by hand at ss_hot and ss_cold on the first cut
-       (figures in the design notes), and the settling row at every corner.
+     - settle bench on the first cut: 30.2 ns at ss_hot and 31.6 ns at
+       ss_cold (``doc/recorded_runs.rst``), and the settling row at every
+       corner.
    * - 4
      - Phase margin was benched only in phi2, but in phi1 and in reset the
        feedback factor rises towards 1 and the margin falls by about 10
@@ -63,20 +65,22 @@ listed here with its fix and with the test or run that now covers it.
      - Circuit faults aim at short benches. The first convert is timed at
        typical with three conversions in one transient, no supply ramp and
        few saved nodes.
-     - CPU time printed by the convert bench (``cpu_s``).
+     - CPU time printed by the convert bench (``cpu_s``), and the run-time
+       section of the README.
    * - 6
      - The seven comparators load each adder output with about 200 fF, not
        100 fF, so the quantizer step falls to about 31 mV.
      - moderate
      - Budget 200 fF, keep C_a = 86 fF and accept the 31 mV step with a
        comparator sigma below 4 mV.
-     - quantizer bench (thresholds), offset row.
+     - quantizer bench (``code_errors``, run by hand), offset row.
    * - 7
      - With sigma 2.5 mV and a 2 mV mean, the 20-sample estimate of
        abs(mean) + 3 sigma exceeds 12 mV for about one seed set in 50 to 100.
      - moderate
      - Budget the offset sigma at 2 mV or less.
-     - offset row (20 samples).
+     - offset row (20 samples), run by ``make offset`` outside CI. The first
+       cut measured a sigma of 4.3 mV on 17 samples, so this case is open.
    * - 8
      - START and MODE were not synchronised and DATA carried no mode, so a
        result could be decoded with the wrong weights.

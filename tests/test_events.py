@@ -108,3 +108,27 @@ def test_select_edges_reads_through_unknown(tmp_path):
     ]
     (tmp_path / "select.txt").write_text("\n".join(rows) + "\n")
     assert convert.select_edges(tmp_path) == 1
+
+
+def test_hold_error_from_a_known_drift(tmp_path):
+    convert = load_convert()
+    cycles = 64
+    first = convert.conversion_edges(0, cycles) + convert.RESET_CYCLES + 1
+    start = convert.edge_ns(first) * 1e-9
+    stop = convert.edge_ns(first + cycles) * 1e-9
+    time = [0.0, start, stop]
+    period = convert.PERIOD_NS * 1e-9
+
+    # 0.1 mV a cycle on x1 is 0.2 mV a cycle at the input, for b1 = 0.5
+    drift = 1e-4
+    x1 = [0.0, 0.0, drift * (stop - start) / period]
+    (tmp_path / "x1.txt").write_text("".join(f"{t} {v}\n" for t, v in zip(time, x1)))
+    assert convert.hold_error_mv(tmp_path, cycles, 3) == pytest.approx(0.2, rel=1e-3)
+
+    x1 = [0.0, 0.0, -drift * (stop - start) / period]
+    (tmp_path / "x1.txt").write_text("".join(f"{t} {v}\n" for t, v in zip(time, x1)))
+    assert convert.hold_error_mv(tmp_path, cycles, 3) == pytest.approx(-0.2, rel=1e-3)
+
+    (tmp_path / "x1.txt").write_text("0 0\n1e-9 0\n")
+    with pytest.raises(MeasureError):
+        convert.hold_error_mv(tmp_path, cycles, 3)

@@ -56,7 +56,28 @@ N integration cycles, and the ideal code for an input v is
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic, at the corners of the specification. The first
+five rows come from the sign-off run recorded in `doc/recorded_runs.rst`
+(session build of ngspice 45), and the rest from the same `signoff run`.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Code error, fast (% FS) | at most 1 | 0.083 | 0.070 | 0.062 | 0.122 |
+| Residual from best-fit line (% FS) | at most 0.05 | 0.0002 | 0.0008 | 0.0041 | 0.0024 |
+| Power (mW) | at most 4.0 | 2.35 | | | |
+| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 14.3 on 17 samples, not met | | | |
+| DAC select edges in phi2 | none | 0 | 0 | 0 | 0 |
+| First integrator settling to 0.02 % (ns) | at most 60 | 26.7 | 31.6 | 30.2 | 22.9 |
+| OTA phase margin (deg) | at least 55 | 65.8 | 74.9 | 66.7 | 68.5 |
+| OTA common-mode phase margin (deg) | at least 45 | 74.3 | 76.8 | 74.6 | 74.5 |
+| Second OTA phase margin (deg) | at least 55 | 61.4 | 69.6 | 61.7 | 64.5 |
+| Second OTA common-mode phase margin (deg) | at least 45 | 76.8 | 79.7 | 77.1 | 76.8 |
+| Bias start-up after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
+
+Bias start-up reads 0 because every bias current is already within 5 % of its
+final value when the ramp ends. The SNDR rows, the model's agreement, the
+logic's bench and its flow are not built yet, and `signoff/pending` lists
+them.
 
 ## Getting started
 
