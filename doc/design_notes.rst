@@ -48,7 +48,8 @@ Run time
 Stock ngspice
    CI runs the stock ngspice build, which took 3.2 times as long as the
    session build on 2.8 us of the converter (201 s against 63 s) and 6.8
-   times as long on the settle deck. Three conversions in one transient
+   times as long on the settle deck. The convert bench at tt took 3,292 s of
+   CPU in a run of ``.ci/run`` against 932 s in the session. Three conversions in one transient
    would take over an hour a corner in CI, so the convert bench runs each
    input in its own transient, side by side, and each transient holds one
    conversion after the start-up. ``--one-transient`` keeps the back-to-back
@@ -66,7 +67,7 @@ d_cosim output delay
 Transients that stop
    Even with trapezoidal integration and xtrtol 3, about one transient in six
    stopped with a timestep too small near a phase edge (two of twelve in the
-   four-corner run). A stopped transient is run again with Gear and xtrtol
+   four-corner run, the same two with the session and the stock builds). A stopped transient is run again with Gear and xtrtol
    3, then Gear with the default trtol, then trapezoidal with the default
    trtol. The stopped logs are kept as ``convert.stoppedN.log``.
 

@@ -56,16 +56,18 @@ N integration cycles, and the ideal code for an input v is
 
 ## Results
 
-Figures from the schematic, at the corners of the specification. The first
-five rows come from the sign-off run recorded in `doc/recorded_runs.rst`
-(session build of ngspice 45), and the rest from the same `signoff run`.
+Every figure comes from the schematic. All rows except the offset come from
+one run of `.ci/run` on a clean clone, with the stock ngspice 45 build that
+CI uses (`signoff run signoff/nowel_tally.toml`, 49 minutes on 8 cores). The
+offset row is not run in CI, and its figure comes from the `signoff run`
+recorded in `doc/recorded_runs.rst`.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | Code error, fast (% FS) | at most 1 | 0.083 | 0.070 | 0.062 | 0.122 |
 | Residual from best-fit line (% FS) | at most 0.05 | 0.0002 | 0.0008 | 0.0041 | 0.0024 |
 | Power (mW) | at most 4.0 | 2.35 | | | |
-| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 14.3 on 17 samples, not met | | | |
+| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 14.3 on 17 samples, not met (recorded run) | | | |
 | DAC select edges in phi2 | none | 0 | 0 | 0 | 0 |
 | First integrator settling to 0.02 % (ns) | at most 60 | 26.7 | 31.6 | 30.2 | 22.9 |
 | OTA phase margin (deg) | at least 55 | 65.8 | 74.9 | 66.7 | 68.5 |
@@ -112,7 +114,8 @@ failing item is listed, with its reason, in `signoff/pending`.
 
 ngspice evaluates about 700 PSP transistors at each time point, and a fast
 conversion with its start-up takes about 5 CPU minutes on the session build
-of ngspice 45 and about 3.2 times as long on the stock build that CI runs.
+of ngspice 45 and about 18 on the stock build that CI runs (the convert bench
+took 3,292 s of CPU at tt in CI, for three transients).
 The convert bench therefore runs its three inputs as three transients side by
 side, each with one conversion after the start-up (`--one-transient` runs
 them back to back in one transient instead). CI runs every bench at every
