@@ -1,8 +1,8 @@
 phase_gen bench: clock path from the VDDD buffer to the switch gates of the converter
 .include ../analog/level_up.spice
 .include ../analog/phase_gen.spice
-* The kit cell library is included by its absolute path because relative includes are rewritten to the bench folder.
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+* the kit cell library is found on the sourcepath of the kit .spiceinit
+.include sg13g2_stdcell.spice
 
 * Supplies
 * The load copies have their own supply and mid-rail source, so vdda carries only the
