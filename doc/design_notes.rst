@@ -78,6 +78,19 @@ Offset over budget
    1.2 mV, so the folding sinks and the output stage are the next suspects.
    This is left for the mismatch work.
 
+Bias start-up record under signoff
+   The bias_startup deck wrote its record to ``$SIGNOFF_DIR``, which the
+   hand-run script sets but signoff does not give to a plain deck, so the row
+   gave no value under ``signoff sim``. The deck now writes into its own run
+   folder, where the post script finds it.
+
+Bridge thresholds
+   The bridges from the comparators and the clock into d_cosim first had no
+   hysteresis. They now switch at 40 % and 60 % of VDDD and read a node in
+   between as unknown, which d_cosim ignores, so the logic keeps the last
+   settled level. The select-edge count keeps the last settled level too, so
+   one edge through the unknown band counts once (``tests/test_events.py``).
+
 DAC driver size
    The first DAC driver gated each reference switch with its own NAND or NOR,
    32 transistors a unit. A reference mux that follows the latched select,
