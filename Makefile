@@ -5,13 +5,22 @@ MODE ?= fast
 VIN ?= 0.0
 CORNER ?= tt
 BENCH ?= settle
+JOBS ?= 4
 RTL := rtl/nowel_tally_cosim.sv rtl/nowel_tally_logic.sv rtl/sequencer.sv rtl/dwa.sv rtl/decimator.sv
 COSIM := build/cosim/nowel_tally_cosim.so
 SHIM := /usr/local/share/ngspice/scripts/src
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := ota cmfb int1_switches int1_caps int1
 
-.PHONY: all cosim lint convert bench offset test signoff dac_hold clean
+.PHONY: all setup cosim lint convert bench offset mc sweep dac_hold cosim_loss layout test signoff clean
 
 all: cosim
+
+# Python packages that the benches and tests import
+setup: build/.setup
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	mkdir -p build && touch $@
 
 # vlnggen reads vectors wider than 32 bits with int shifts, so it is given a
 # copy of its shim that shifts 64-bit values.
@@ -28,24 +37,44 @@ cosim: $(COSIM)
 lint:
 	verilator --lint-only -Wall --top-module nowel_tally_cosim $(RTL)
 
-convert: $(COSIM)
+convert: setup $(COSIM)
 	$(PYTHON) benches/convert.py --figures code --mode $(MODE) --inputs $(VIN) --corner $(CORNER)
 
-bench: $(COSIM)
+bench: setup $(COSIM)
 	signoff sim signoff/nowel_tally.toml $(BENCH) --corner $(CORNER)
 
-# The 20-sample offset row is left out of CI for its run time.
-offset: $(COSIM)
+# first-integrator offset, the 20 samples of the sign-off row
+offset: setup
 	signoff sim signoff/nowel_tally.toml offset --samples 20
 
-dac_hold: $(COSIM)
+# 20 whole-converter samples at 0 V, recorded in doc/recorded_runs.rst
+mc: setup $(COSIM)
+	$(PYTHON) scripts/record.py mc --samples 20 --jobs $(JOBS)
+
+# 11 inputs from -0.95 to +0.95 V at tt and ss_cold, recorded in doc/recorded_runs.rst
+sweep: setup $(COSIM)
+	$(PYTHON) scripts/record.py sweep --corners tt,ss_cold --jobs $(JOBS)
+
+dac_hold: setup $(COSIM)
 	$(PYTHON) benches/convert.py --hold 3 --corner ff_cold
 	$(PYTHON) benches/convert.py --hold 3 --corner ss_high_vdda
 
-test: $(COSIM)
+# the d_cosim event loss, kept as a small deck
+cosim_loss:
+	$(PYTHON) benches/cosim_loss/run.py
+
+# drawn cells under build/gds, never committed
+layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
+build/gds/int1.gds: layout/int1.tcl $(addprefix build/gds/,$(addsuffix .gds,ota cmfb int1_switches int1_caps))
+build/gds/%.gds: layout/%.tcl
+	mkdir -p build/gds build/layout
+	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
+	test -f $@
+
+test: setup $(COSIM)
 	$(PYTHON) -m pytest -v tests
 
-signoff: $(COSIM)
+signoff: setup $(COSIM) layout
 	signoff run signoff/nowel_tally.toml
 
 clean:

@@ -19,6 +19,14 @@ xmp4 kick vssa kick_top vdda sg13_hv_pmos w=0.5u l=40u             ; second half
 xmn3 kick nbias vssa vssa sg13_hv_nmos w=8u l=4u ng=2              ; copy of mn1, outruns the pull-up
 xmn4 pbias kick vssa vssa sg13_hv_nmos w=1u l=1u                   ; injector, off once kick is low
 
+* Pull-up coupling caps
+* Each 40 um channel draws about 60 fC of inversion charge from its ends as
+* it turns on, which pulled the bare midpoint to -10 V in a 100 ns ramp at
+* ff_cold and stopped the transient. The caps hold both nodes to vdda as it
+* ramps, which also raises kick at once.
+xckt kick_top vdda cap_cmim w=8.165u l=8.165u                      ; 100 fF, against 60 fC of channel charge
+xckk kick vdda cap_cmim w=8.165u l=8.165u                          ; 100 fF
+
 * Outputs, 5 uA each
 xmp5 ib_ota pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2            ; two units of mp2
 xmp6 ib_ota2 pbias vdda vdda sg13_hv_pmos w=8u l=8u ng=2

@@ -1,6 +1,6 @@
 * Switched-capacitor CMFB
 
-.subckt cmfb outp outn cmc vcm vbcm p1 p1b p2 p2b vdda vssa
+.subckt cmfb outp outn cmc vcm vbcm rst p1 p1b p2 p2b vdda vssa
 
 * The kit subcircuits compute the junction areas from w and ng, so as/ad/ps/pd are left at zero.
 * The refresh caps sit across the sense caps in phi1 and are recharged in phi2,
@@ -30,11 +30,9 @@ xmvnp rtn p2b vcm vdda sg13_hv_pmos w=1u l=0.4u ng=1
 xmbp rbp p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 
-* Wire loads
-xcw1 cmc vssa cparasitic c=3f
-xcw2 rtp vssa cparasitic c=2f
-xcw3 rtn vssa cparasitic c=2f
-xcw4 rbp vssa cparasitic c=2f
-xcw5 rbn vssa cparasitic c=2f
+* Start from vbcm
+* cmc has no DC path through the capacitors, so the reset ties it to the
+* replica's level and the common-mode loop starts from a defined state.
+xmrst cmc rst vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; about 200 kohm, weak against the refresh caps
 
 .ends cmfb

@@ -1,6 +1,6 @@
 * Switched-capacitor CMFB for the second integrator
 
-.subckt cmfb2 outp outn cmc vcm vbcm p1 p1b p2 p2b vdda vssa
+.subckt cmfb2 outp outn cmc vcm vbcm rst p1 p1b p2 p2b vdda vssa
 
 * The kit subcircuits compute the junction areas from w and ng, so as/ad/ps/pd are left at zero.
 * The refresh caps sit across the sense caps in phi1 and are recharged in phi2,
@@ -29,6 +29,11 @@ xmvn rtn p2 vcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmvnp rtn p2b vcm vdda sg13_hv_pmos w=1u l=0.4u ng=1
 xmbp rbp p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
+
+* Start from vbcm
+* cmc has no DC path through the capacitors, so the reset ties it to the
+* replica's level and the common-mode loop starts from a defined state.
+xmrst cmc rst vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; about 200 kohm, weak against the refresh caps
 
 * Wire loads
 xcw1 cmc vssa cparasitic c=3f

@@ -12,5 +12,5 @@ xcaps botp0 botp1 botp2 botp3 botp4 botp5 botp6
 + botn0 botn1 botn2 botn3 botn4 botn5 botn6
 + topp topn sump sumn x1n x1p vssa int1_caps
 xota sump sumn x1n x1p cmc vbcm ib vdda vssa ota
-xcmfb x1n x1p cmc vcm vbcm p1 p1b p2 p2b vdda vssa cmfb
+xcmfb x1n x1p cmc vcm vbcm rst p1 p1b p2 p2b vdda vssa cmfb
 .ends int1

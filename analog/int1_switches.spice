@@ -199,21 +199,4 @@ xinpp6 botp6 p1db vinp vdda sg13_hv_pmos w=4u l=0.4u
 xinn6 botn6 p1d vinn vssa sg13_hv_nmos w=2u l=0.45u
 xinnp6 botn6 p1db vinn vdda sg13_hv_pmos w=4u l=0.4u
 
-* wiring
-xwtp topp vssa cparasitic c=20f ; top-plate bus across the array
-xwtn topn vssa cparasitic c=20f
-xwbp0 botp0 vssa cparasitic c=4f
-xwbn0 botn0 vssa cparasitic c=4f
-xwbp1 botp1 vssa cparasitic c=4f
-xwbn1 botn1 vssa cparasitic c=4f
-xwbp2 botp2 vssa cparasitic c=4f
-xwbn2 botn2 vssa cparasitic c=4f
-xwbp3 botp3 vssa cparasitic c=4f
-xwbn3 botn3 vssa cparasitic c=4f
-xwbp4 botp4 vssa cparasitic c=4f
-xwbn4 botn4 vssa cparasitic c=4f
-xwbp5 botp5 vssa cparasitic c=4f
-xwbn5 botn5 vssa cparasitic c=4f
-xwbp6 botp6 vssa cparasitic c=4f
-xwbn6 botn6 vssa cparasitic c=4f
 .ends int1_switches

@@ -2,7 +2,7 @@
 
 .subckt modulator vinp vinn vrefp vrefn vcm clk
 + sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 rst_in
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd vssa
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 sample vdda vddd vssa
 
 * bias
 xbias vdda vssa ib_ota ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
@@ -20,6 +20,9 @@ xlrst rst_in rst rstb vddd vdda vssa level_up
 
 * phases
 xphase clk_hv p1 p1b p1d p1db p2 p2b p2d p2db pa pab strobe strobeb vdda vssa phase_gen
+
+* comparator sample for the logic, pa shifted down to VDDD
+xldpa pab sample vddd vssa level_down
 
 * loop filter
 xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst

@@ -3,6 +3,7 @@
 
 import argparse
 import os
+import re
 import subprocess
 import sys
 import time
@@ -19,14 +20,14 @@ from nowel_tally.events import bus_value, read_eprint  # noqa: E402
 PERIOD_NS = 1e3 / 6.144
 FIRST_EDGE_NS = 20.0
 RAMP_NS = 100.0
-RESET_RELEASE_EDGE = 5
+RESET_RELEASE_EDGE = 4
 FIRST_CONVERSION_EDGE = RESET_RELEASE_EDGE + 5
 RESET_CYCLES = 2
 LOGIC_DELAY_NS = 0.1
 CYCLES = {"fast": 64, "precise": 256}
-LEAF_CELLS = ["bias", "phase_gen", "level_up", "ota", "cmfb", "int1_switches", "int1_caps",
+LEAF_CELLS = ["bias", "phase_gen", "level_up", "level_down", "ota", "cmfb", "int1_switches", "int1_caps", "int1",
               "ota2", "cmfb2", "int2_switches", "int2_caps", "adder", "ladder", "comparator"]
-PARENTS = ["int1", "int2", "quantizer", "modulator"]
+PARENTS = ["int2", "quantizer", "modulator"]
 COSIM = ROOT / "build" / "cosim" / "nowel_tally_cosim.so"
 DATA_BITS = [f"q{bit}" for bit in range(24, -1, -1)]
 SELECT_NAMES = [f"h{unit}" for unit in range(7)]
@@ -57,9 +58,6 @@ def input_source(inputs, cycles, vcm, sign):
 
 
 SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3"
-# A transient that stops with a timestep too small is run again with the
-# next set, because the stop depends on the step sequence near a sharp edge.
-FALLBACK_OPTIONS = ["method=gear reltol=1e-3 xtrtol=3", "method=gear reltol=1e-3", "method=trap reltol=1e-3"]
 
 
 def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
@@ -114,7 +112,7 @@ vmode mode 0 {"{vddd}" if mode == "precise" else "0"}
 
 * the converter
 xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd 0 modulator
++ therm0 therm1 therm2 therm3 therm4 therm5 therm6 sample vdda vddd 0 modulator
 {buffers.replace("sel_lv", "sel_in").replace("sel_a", "sel_a")}
 xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
 
@@ -123,13 +121,9 @@ xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
 .model to_digital adc_bridge in_low={{0.4*vddd}} in_high={{0.6*vddd}} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={{vddd}} t_rise=200p t_fall=200p
 {forced}
-abridge_in [clk rst_n start mode {therm}] [clk_d rst_d start_d mode_d {therm_d}] to_digital
-alogic [clk_d rst_d start_d mode_d {therm_d}] [busy valid data_mode {data} int_rst {sel_d}] logic
+abridge_in [sample clk rst_n start mode {therm}] [sample_d clk_d rst_d start_d mode_d {therm_d}] to_digital
+alogic [sample_d clk_d rst_d start_d mode_d {therm_d}] [busy valid data_mode {data} int_rst {sel_d}] logic
 abridge_out [{sel_d} int_rst] [{sel_a} rst_a] to_analog
-
-* The switched-capacitor CMFB gives cmc no DC path, so it starts near its
-* settled value in place of zero.
-.ic v(xmod.xint1.cmc)=0.8 v(xmod.xint2.cmc)=0.8
 
 * select edges in phi2
 .model to_digital_hv adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p
@@ -142,7 +136,7 @@ save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
 {integrator}tran 2n {stop_ns:.3f}n 0 2n uic
 {hold_write}eprint valid busy int_rst {data} > data.txt
 eprint {select_d} phase2 phase2d > select.txt
-eprint clk_d {therm_d} > therm.txt
+eprint sample_d {therm_d} > therm.txt
 let power_from = {edge_ns(conversion_edges(0, cycles))}n
 meas tran idda avg i(vvdda) from=power_from to={stop_ns:.3f}n
 meas tran iddd avg i(vvddd) from=power_from to={stop_ns:.3f}n
@@ -203,6 +197,61 @@ def select_edges(run_dir):
     return edges
 
 
+def known_levels(rows, names):
+    """Rows with each node at its last known level; None until a node is first known."""
+    known = {name: None for name in names}
+    for time, states in rows:
+        for name in names:
+            if states[name] is not None:
+                known[name] = states[name]
+        yield time, dict(known)
+
+
+def code_disagreements(run_dir):
+    """Integration cycles whose latched selects hold another number of units than the counted code.
+
+    The counted code of a cycle is the comparator sample that the logic takes at
+    the rise of sample, and the applied code is the number of latched selects
+    that are high when phi2 starts. Only phi2 phases outside int_rst count.
+    """
+    therm_names = ["sample"] + [f"therm{unit}" for unit in range(6, -1, -1)]
+    samples = []
+    previous = None
+    for time, states in known_levels(read_eprint(run_dir / "therm.txt", therm_names), therm_names):
+        if states["sample"] == 1 and previous == 0:
+            bits = [states[name] for name in therm_names[1:]]
+            if None in bits:
+                raise measure.MeasureError(f"therm.txt: a comparator output is unknown at the sample at {time:.4e} s")
+            samples.append((time, sum(bits)))
+        previous = states["sample"]
+    resets = [(time, states["int_rst"]) for time, states in
+              known_levels(read_eprint(run_dir / "data.txt", ["valid", "busy", "int_rst"] + DATA_BITS), ["int_rst"])]
+
+    names = SELECT_NAMES + ["phase2", "phase2d"]
+    checked = 0
+    differing = 0
+    previous = None
+    for time, states in known_levels(read_eprint(run_dir / "select.txt", names), names):
+        rising = states["phase2"] == 1 and previous == 0
+        previous = states["phase2"]
+        if not rising:
+            continue
+        in_reset = [level for at, level in resets if at <= time]
+        if not in_reset or in_reset[-1] != 0:
+            continue
+        counted = [code for at, code in samples if at <= time]
+        if not counted:
+            raise measure.MeasureError(f"no comparator sample before the phi2 at {time:.4e} s")
+        applied = [states[name] for name in SELECT_NAMES]
+        if None in applied:
+            raise measure.MeasureError(f"a latched select is unknown at the phi2 at {time:.4e} s")
+        checked += 1
+        differing += sum(applied) != counted[-1]
+    if checked == 0:
+        raise measure.MeasureError("select.txt: no phi2 inside a conversion")
+    return differing, checked
+
+
 def hold_error_mv(run_dir, cycles, code):
     """Input-referred integrator error per cycle with a constant code.
 
@@ -238,6 +287,7 @@ def main():
     parser.add_argument("--hold", type=int, metavar="CODE", help="drive the logic with a constant code")
     parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
     parser.add_argument("--dir", type=Path, help="hand runs only: run folder")
+    parser.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
     args = parser.parse_args()
 
     inputs = [float(v) for v in args.inputs.split(",")]
@@ -258,17 +308,13 @@ def main():
         import ngrun
         run_dir = (args.dir or ROOT / "build" / "convert" / f"{args.corner}_{args.mode}").resolve()
         run_dir.mkdir(parents=True, exist_ok=True)
-        text, corner = ngrun.header(args.corner, HOLD_CORNERS.get(args.corner))
+        text, corner = ngrun.header(args.corner, HOLD_CORNERS.get(args.corner), args.seed)
         header = run_dir / "header.spice"
         header.write_text(text)
         netlist = leaf_netlist(run_dir)
         env = ngrun.environment(run_dir, args.corner, corner)
         vdd = float(corner["vdd"])
         vddd = float(corner["params"]["vddd"])
-
-    if args.figures == "offset" and os.environ.get("CI") == "true":
-        sys.exit("convert: the offset bench is not run in CI, because its 20 mismatch samples take "
-                 "about 8 CPU hours with the stock ngspice; run make offset")
 
     # one transient for each input, run side by side
     if args.hold is not None:
@@ -290,33 +336,22 @@ def main():
         runs.append((folder, group, stop_ns))
 
     wall = time.time()
-    pending = list(runs)
-    broken = []
-    for options in [args.options] + FALLBACK_OPTIONS:
-        started = []
-        for folder, group, stop_ns in pending:
-            deck = folder / "convert.sp"
-            deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, options))
-            log = open(folder / "convert.log", "w")
-            started.append((folder, group, stop_ns, log, subprocess.Popen(
-                ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
-        pending = []
-        for folder, group, stop_ns, log, process in started:
-            process.wait()
-            log.close()
-            text = (folder / "convert.log").read_text()
-            if process.returncode == 0 and "simulation(s) aborted" not in text:
-                continue
-            if "Timestep too small" in text:
-                print(f"convert: {folder.name} stopped with a timestep too small under {options}", file=sys.stderr)
-                kept = folder / f"convert.stopped{len(list(folder.glob('convert.stopped*')))}.log"
-                (folder / "convert.log").rename(kept)
-                pending.append((folder, group, stop_ns))
-            else:
-                broken.append(f"{folder / 'convert.log'} (exit {process.returncode})")
-        if not pending:
-            break
-    failed = broken + [f"{folder} (a timestep too small under every option set)" for folder, _, _ in pending]
+    started = []
+    for folder, group, stop_ns in runs:
+        deck = folder / "convert.sp"
+        deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, args.options))
+        log = open(folder / "convert.log", "w")
+        started.append((folder, log, subprocess.Popen(
+            ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
+    failed = []
+    for folder, log, process in started:
+        process.wait()
+        log.close()
+        text = (folder / "convert.log").read_text()
+        if process.returncode != 0 or "simulation(s) aborted" in text:
+            stop = re.search(r"Timestep too small.*", text)
+            reason = stop.group(0) if stop else f"exit {process.returncode}"
+            failed.append(f"{folder / 'convert.log'} ({reason})")
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
@@ -332,24 +367,32 @@ def main():
         codes = []
         powers = []
         edges = 0
+        differing = 0
         for folder, group, _ in runs:
             codes += results(folder, group, cycles)
             powers.append(power_mw(folder, vdd, vddd))
             edges += select_edges(folder)
+            count, checked = code_disagreements(folder)
+            differing += count
+            print(f"convert: {folder.name}: {count} of {checked} phi2 phases apply another code than the one counted",
+                  file=sys.stderr)
         for vin, code in zip(inputs, codes):
             print(f"convert: input {vin:+.4f} V gives code {code}, {measure.code_to_voltage(code, cycles):+.6f} V",
                   file=sys.stderr)
         if args.figures == "offset":
             print(f"offset_mv = {1e3 * (measure.code_to_voltage(codes[0], cycles) - inputs[0]):.4f}")
+            print(f"disagreements = {differing}")
         elif args.figures == "code":
             for code in codes:
                 print(f"code = {code}")
                 print(f"voltage = {measure.code_to_voltage(code, cycles):.6f}")
+            print(f"disagreements = {differing}")
         else:
             print(f"code_error_pct = {measure.code_error_pct(inputs, codes, cycles):.5f}")
             print(f"residual_pct = {measure.residual_pct(inputs, codes, cycles):.5f}")
             print(f"power_mw = {sum(powers) / len(powers):.4f}")
             print(f"select_edges = {edges}")
+            print(f"disagreements = {differing}")
         print(f"cpu_s = {cpu:.1f}")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
         sys.exit(f"convert: {error}")

@@ -42,6 +42,11 @@ rpab pabs pab 50
 vrst rsts 0 dc 0
 rrst rsts rst 50
 
+* The CMFB's start-up tie stays open in every configuration. It is a weak
+* resistance in parallel with the refresh caps' DC path, which this static
+* analysis cannot show, and above a few MHz the caps outweigh it.
+vrstcm rst_cm 0 dc 0
+
 * First integrator outputs, held at vcm
 vx1p vcms x1ps dc 0
 rx1p x1ps x1p 50
@@ -53,7 +58,7 @@ xsw2 x1p x1n vcm rst p1 p1b p1d p1db p2 p2b p2d p2db
 + botp botn topp topn sump sumn x2n x2p vdda 0 int2_switches
 xcaps2 botp botn topp topn sump sumn x2n x2p 0 int2_caps
 xota inpf innf otap otan cmc vbcm ib vdda 0 ota2
-xcmfb x2n x2p cmc vcm vbcm p1 p1b p2 p2b vdda 0 cmfb2
+xcmfb x2n x2p cmc vcm vbcm rst_cm p1 p1b p2 p2b vdda 0 cmfb2
 
 * Adder, loaded by the seven comparator inputs
 xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder

@@ -48,6 +48,11 @@ rpab pabs pab 50
 vrst rsts 0 dc 0
 rrst rsts rst 50
 
+* The CMFB's start-up tie stays open in every configuration. It is a weak
+* resistance in parallel with the refresh caps' DC path, which this static
+* analysis cannot show, and above a few MHz the caps outweigh it.
+vrstcm rst_cm 0 dc 0
+
 * Code 7, every unit to vrefp on the p side
 vsel sels 0 dc {vdd}
 rsel sels sel 50
@@ -62,7 +67,7 @@ xcaps botp0 botp1 botp2 botp3 botp4 botp5 botp6
 + botn0 botn1 botn2 botn3 botn4 botn5 botn6
 + topp topn sump sumn x1n x1p 0 int1_caps
 xota inpf innf otap otan cmc vbcm ib vdda 0 ota
-xcmfb x1n x1p cmc vcm vbcm p1 p1b p2 p2b vdda 0 cmfb
+xcmfb x1n x1p cmc vcm vbcm rst_cm p1 p1b p2 p2b vdda 0 cmfb
 
 * Second integrator's sampling network, its OTA outputs held at vcm
 xsw2 x1p x1n vcm rst p1 p1b p1d p1db p2 p2b p2d p2db

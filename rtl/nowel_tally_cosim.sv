@@ -3,11 +3,12 @@
 // vlnggen reorders ports, so the logic is reached through one vector each way.
 // d_cosim lists the bits of a vector MSB first.
 module nowel_tally_cosim (
-    input  logic [10:0] pins_in,
+    input  logic [11:0] pins_in,
     output logic [35:0] pins_out
 );
 
     nowel_tally_logic logic_core (
+        .SAMPLE    (pins_in[11]),
         .CLK       (pins_in[10]),
         .RST_N     (pins_in[9]),
         .START     (pins_in[8]),

@@ -2,6 +2,7 @@
 
 module nowel_tally_logic (
     input  logic        CLK,
+    input  logic        SAMPLE,
     input  logic        RST_N,
     input  logic        START,
     input  logic        MODE,
@@ -37,6 +38,7 @@ module nowel_tally_logic (
 
     dwa dwa (
         .clk     (CLK),
+        .sample  (SAMPLE),
         .rst_n   (rst_n_sync),
         .therm   (THERM),
         .advance (integrating && !last_cycle),

@@ -87,6 +87,9 @@ module sequencer (
 
     assign integrating = (state == INTEGRATE);
     assign int_rst     = (state != INTEGRATE);
-    assign busy        = (state == RESET1) || (state == RESET2) || (state == INTEGRATE);
+    // Hold BUSY through the tail cycle that counts the last code, so it falls
+    // at the rise that loads DATA.
+    assign busy        = (state == RESET1) || (state == RESET2) || (state == INTEGRATE) ||
+                         (state == TAIL1);
 
 endmodule

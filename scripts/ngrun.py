@@ -23,8 +23,12 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
-def header(corner_name, corner=None):
-    """Model and parameter lines of a corner of the limits file, or of one given."""
+def header(corner_name, corner=None, seed=None):
+    """Model and parameter lines of a corner of the limits file, or of one given.
+
+    With a seed, the kit's mismatch libraries are used, as signoff does for
+    its samples.
+    """
     if corner is None:
         corners = corner_table()
         if corner_name not in corners:
@@ -34,18 +38,21 @@ def header(corner_name, corner=None):
     res = corner.get("res", "typ")
     cap = corner.get("cap", "typ")
     hbt = corner.get("hbt", "typ")
+    mismatch = "" if seed is None else "_mismatch"
     lines = [
         f"* {corner_name}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{process}",
-        f".lib {MODELS}/cornerRES.lib res_{res}",
-        f".lib {MODELS}/cornerCAP.lib cap_{cap}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{process}{mismatch}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{process}{mismatch}",
+        f".lib {MODELS}/cornerRES.lib res_{res}{mismatch}",
+        f".lib {MODELS}/cornerCAP.lib cap_{cap}{mismatch}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{hbt}{mismatch}",
         f".lib {MODELS}/cornerDIO.lib dio_{process}",
         f".include {MODELS}/sg13g2_bondpad.lib",
         f".temp {corner['temp']}",
         f".param vdd={corner['vdd']}",
     ]
+    if seed is not None:
+        lines.append(f".option seed={seed}")
     for name, value in corner.get("params", {}).items():
         lines.append(f".param {name}={value}")
     return "\n".join(lines) + "\n", corner

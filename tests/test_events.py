@@ -132,3 +132,56 @@ def test_hold_error_from_a_known_drift(tmp_path):
     (tmp_path / "x1.txt").write_text("0 0\n1e-9 0\n")
     with pytest.raises(MeasureError):
         convert.hold_error_mv(tmp_path, cycles, 3)
+
+
+def write_disagreement_records(folder, applied, counted, reset_until=0.5e-9):
+    """One sample and one phi2 per cycle, 10 ns apart, with int_rst low from reset_until."""
+    therm_rows = []
+    select_rows = []
+    for cycle, (units, code) in enumerate(zip(applied, counted)):
+        start = cycle * 10e-9
+        therm = ["1s"] * code + ["0s"] * (7 - code)
+        therm_rows.append(f"{start + 1e-9} 0s " + " ".join(therm))
+        therm_rows.append(f"{start + 2e-9} 1s " + " ".join(therm))
+        selects = ["1s"] * units + ["0s"] * (7 - units)
+        select_rows.append(f"{start + 3e-9} " + " ".join(selects) + " 0s 0s")
+        select_rows.append(f"{start + 6e-9} " + " ".join(selects) + " 1s 1s")
+    (folder / "therm.txt").write_text("\n".join(therm_rows) + "\n")
+    (folder / "select.txt").write_text("\n".join(select_rows) + "\n")
+    data = " ".join(["0s"] * 25)
+    (folder / "data.txt").write_text(f"0.0 0s 1s 1s {data}\n{reset_until} 0s 1s 0s {data}\n")
+
+
+def test_disagreements_count_each_differing_cycle(tmp_path):
+    convert = load_convert()
+    write_disagreement_records(tmp_path, [3, 4, 2, 7], [3, 4, 2, 7])
+    assert convert.code_disagreements(tmp_path) == (0, 4)
+    write_disagreement_records(tmp_path, [3, 5, 2, 6], [3, 4, 2, 7])
+    assert convert.code_disagreements(tmp_path) == (2, 4)
+    write_disagreement_records(tmp_path, [3, 4, 2, 7], [3, 5, 2, 6])
+    assert convert.code_disagreements(tmp_path) == (2, 4)
+
+
+def test_disagreements_skip_reset_cycles(tmp_path):
+    convert = load_convert()
+    write_disagreement_records(tmp_path, [1, 4, 2], [6, 4, 2], reset_until=9e-9)
+    assert convert.code_disagreements(tmp_path) == (0, 2)
+
+
+def test_disagreements_fail_without_records(tmp_path):
+    convert = load_convert()
+    write_disagreement_records(tmp_path, [3, 4], [3, 4])
+    (tmp_path / "therm.txt").unlink()
+    with pytest.raises(MeasureError):
+        convert.code_disagreements(tmp_path)
+
+    write_disagreement_records(tmp_path, [3, 4], [3, 4], reset_until=1.0)
+    with pytest.raises(MeasureError):
+        convert.code_disagreements(tmp_path)
+
+    write_disagreement_records(tmp_path, [3, 4], [3, 4])
+    lines = (tmp_path / "therm.txt").read_text().splitlines()
+    lines[1] = lines[1].replace(" 1s", " Us", 2)
+    (tmp_path / "therm.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        convert.code_disagreements(tmp_path)

@@ -22,7 +22,7 @@ def run_bench(name, tmp_path):
     return int(summary.group(1)), int(summary.group(2))
 
 
-def test_first_code_weight(tmp_path):
-    passed, failed = run_bench("first_code_tb", tmp_path)
+def test_conversion_weights_and_handshake(tmp_path):
+    passed, failed = run_bench("conversion_tb", tmp_path)
     assert failed == 0
-    assert passed == 4
+    assert passed == 8

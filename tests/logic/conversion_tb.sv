@@ -1,12 +1,13 @@
-// First-code weight test
+// Conversion weight and handshake test
 
 `timescale 1ns / 1ps
 
-module first_code_tb;
+module conversion_tb;
 
     localparam real PERIOD = 162.76;
 
     logic        clk = 1'b0;
+    logic        sample = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic        mode = 1'b0;
@@ -26,12 +27,18 @@ module first_code_tb;
     int          failed = 0;
 
     nowel_tally_logic dut (
-        .CLK(clk), .RST_N(rst_n), .START(start), .MODE(mode), .THERM(therm),
+        .CLK(clk), .SAMPLE(sample), .RST_N(rst_n), .START(start), .MODE(mode), .THERM(therm),
         .DAC_SEL(dac_sel), .INT_RST(int_rst), .DATA(data), .DATA_MODE(data_mode),
         .VALID(valid), .BUSY(busy)
     );
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // sample after the comparators decide, low again with phi1
+    always @(posedge clk) begin
+        #20 sample = 1'b1;
+        #(PERIOD / 2 - 20) sample = 1'b0;
+    end
 
     function automatic logic [6:0] thermometer(input int ones);
         return 7'((1 << ones) - 1);
@@ -70,6 +77,36 @@ module first_code_tb;
         end
     endtask
 
+    // START high for one cycle only: the result must still load, with
+    // VALID, and BUSY must stay high until that load
+    task automatic single_start(input logic precise, input int code, output int result,
+                                output int busy_early);
+        first_code = code;
+        other_code = code;
+        reset_code = code;
+        mode = precise;
+        rst_n = 1'b0;
+        start = 1'b0;
+        repeat (3) @(posedge clk);
+        #1 rst_n = 1'b1;
+        repeat (2) @(posedge clk);
+        #1 start = 1'b1;
+        @(posedge busy);
+        #1 start = 1'b0;
+        busy_early = 0;
+        fork
+            @(posedge valid);
+            forever begin
+                @(negedge busy);
+                if (!valid) busy_early++;
+            end
+        join_any
+        disable fork;
+        result = data;
+        #1;
+        if (busy) busy_early++;
+    endtask
+
     task automatic check(input string name, input int got, input int want);
         if (got === want) begin
             $display("PASS %s: %0d", name, got);
@@ -93,6 +130,14 @@ module first_code_tb;
             check("constant code 3", base, 3 * cycles * (cycles + 1) * (cycles + 2) / 6);
             convert(precise[0], 4, 3, 7, raised);
             check("first code raised", raised - base, cycles * (cycles + 1) / 2);
+        end
+        for (int precise = 0; precise < 2; precise++) begin
+            int result;
+            int early;
+            cycles = precise ? 256 : 64;
+            single_start(precise[0], 5, result, early);
+            check("single START result", result, 5 * cycles * (cycles + 1) * (cycles + 2) / 6);
+            check("BUSY falls before the load", early, 0);
         end
         $display("%0d passed, %0d failed", passed, failed);
         $finish;

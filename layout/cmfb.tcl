@@ -1,0 +1,581 @@
+# Switched-capacitor CMFB layout
+
+set cell cmfb
+set root [pwd]
+random seed 4
+drc off
+
+# Geometry helpers in microns on the 5 nm grid
+proc snap {value} {
+    return [expr {round($value * 200.0) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
+    paint $layer
+}
+
+proc via {level x y {pad 0.3}} {
+    set metals {m1 m2 m3 m4 m5}
+    set half [expr {$pad / 2.0}]
+    rect [lindex $metals [expr {$level - 1}]] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect [lindex $metals $level] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Stacked contacts stand alone, so their pads are sized for the minimum metal area
+proc stack {x y low high} {
+    for {set level $low} {$level < $high} {incr level} {
+        via $level $x $y 0.4
+    }
+}
+
+# Device generator wrapper
+# Each instance is generated away from the cell, because Magic refuses to place a copy
+# exactly on top of another, then moved so that its origin (the gate centre) lands on (x, y).
+set spare 0
+set extents [dict create]
+proc device {name model w l x y} {
+    global spare extents drawing
+    incr spare
+    box values [expr {-100.0 - 10 * $spare}] -100 [expr {-100.0 - 10 * $spare}] -100
+    magic::gencell sg13g2::$model $name w $w l $l nf 1 botc 0
+    set child [instance list celldef $name]
+    if {![dict exists $extents $child]} {
+        load $child
+        select top cell
+        dict set extents $child [box values]
+        load $drawing
+    }
+    set inner [dict get $extents $child]
+    select cell $name
+    move to [snap [expr {$x + [lindex $inner 0]}]] [snap [expr {$y + [lindex $inner 1]}]]
+    select clear
+}
+
+# Level plan, bottom to top
+# Kinds: pin, chan, row, band, caps, ring
+set levels {
+    {pin    ringbottom}
+    {chan   nsource}
+    {row    nmos}
+    {chan   ngate}
+    {chan   psource}
+    {row    pmos}
+    {chan   pgate}
+    {band   ntap}
+    {caps   caps}
+    {ring   ringtop}
+}
+set levelOf [dict create]
+set index 0
+foreach level $levels {
+    dict set levelOf [lindex $level 1] $index
+    incr index
+}
+
+# Devices: name model w l row x left gate right
+set pitch 1.6
+set devices {}
+proc add {name model w l row x left gate right} {
+    global devices
+    lappend devices [list $name $model $w $l $row $x $left $gate $right]
+}
+
+# Place the nmos row, p side mirrored onto the n side
+set nmosRow {
+    {dummyn0 vssa vssa vssa}
+    {xmbp rbp p2 vbcm}
+    {xmcp rbp p1 cmc}
+    {xmvp rtp p2 vcm}
+    {xmop rtp p1 outp}
+    {xmrst cmc rst vbcm}
+    {xmon outn p1 rtn}
+    {xmvn vcm p2 rtn}
+    {xmcn cmc p1 rbn}
+    {xmbn vbcm p2 rbn}
+    {dummyn1 vssa vssa vssa}
+}
+set pmosRow {
+    {dummyp0 vdda vdda vdda}
+    {xmvpp rtp p2b vcm}
+    {xmopp rtp p1b outp}
+    {xmonp outn p1b rtn}
+    {xmvnp vcm p2b rtn}
+    {dummyp1 vdda vdda vdda}
+}
+set width [expr {([llength $nmosRow] - 1) * $pitch}]
+
+set ringWidth 0.8
+set margin 2.0
+set originX [expr {$ringWidth + $margin}]
+
+set index 0
+foreach entry $nmosRow {
+    lassign $entry name left gate right
+    set w 0.5
+    if {$name eq "xmrst"} {set w 1}
+    add $name sg13_hv_nmos $w 0.45 nmos [expr {$originX + $index * $pitch}] $left $gate $right
+    incr index
+}
+set offset [expr {$originX + ([llength $nmosRow] - [llength $pmosRow]) * $pitch / 2.0}]
+set index 0
+foreach entry $pmosRow {
+    lassign $entry name left gate right
+    add $name sg13_hv_pmos 1 0.4 pmos [expr {$offset + $index * $pitch}] $left $gate $right
+    incr index
+}
+
+# Capacitors: name size top bottom side
+# The top plate leaves through a TopMetal1 strap on the outer side of each capacitor.
+set capGap 2.4
+set caps {
+    {xcrp 8.165 rtp rbp left}
+    {xcsp 5.77 outp cmc left}
+    {xcsn 5.77 outn cmc right}
+    {xcrn 8.165 rtn rbn right}
+}
+set capsWidth [expr {3 * $capGap}]
+foreach cap $caps {
+    set capsWidth [expr {$capsWidth + [lindex $cap 1] + 1.2}]
+}
+set rowsWidth [expr {$width + 2.0}]
+set innerWidth [expr {max($capsWidth, $rowsWidth, 26.0)}]
+set cellWidth [snap [expr {ceil(($innerWidth + 2 * $originX) / 0.4) * 0.4}]]
+
+# Centre the rows in the cell
+set shift [snap [expr {($cellWidth - 2 * $originX - $width) / 2.0}]]
+set moved {}
+foreach item $devices {
+    lset item 5 [expr {[lindex $item 5] + $shift}]
+    lappend moved $item
+}
+set devices $moved
+
+# Terminal offsets of the generated devices
+set sourceOffset [dict create sg13_hv_nmos 0.415 sg13_hv_pmos 0.39]
+
+# Collect terminals: net x level device
+set terminals {}
+foreach item $devices {
+    lassign $item name model w l row x left gate right
+    set rowLevel [dict get $levelOf $row]
+    set dx [dict get $sourceOffset $model]
+    lappend terminals [list $left [expr {$x - $dx}] [expr {$rowLevel - 1}] $name]
+    lappend terminals [list $right [expr {$x + $dx}] [expr {$rowLevel - 1}] $name]
+    lappend terminals [list $gate $x [expr {$rowLevel + 1}] $name]
+}
+
+# Capacitor positions and their fixed columns
+set capLevel [dict get $levelOf caps]
+set capX [expr {$originX + ($cellWidth - 2 * $originX - $capsWidth) / 2.0}]
+set capPlaces {}
+set columns {}
+foreach cap $caps {
+    lassign $cap name size top bottom side
+    set half [expr {$size / 2.0 + 0.6}]
+    set cx [snap [expr {$capX + $half}]]
+    if {$side eq "left"} {
+        set strapX [snap [expr {$cx - $size / 2.0 + 1.2}]]
+        set plateX [snap [expr {$cx + $size / 2.0 - 0.4}]]
+    } else {
+        set strapX [snap [expr {$cx + $size / 2.0 - 1.2}]]
+        set plateX [snap [expr {$cx - $size / 2.0 + 0.4}]]
+    }
+    lappend capPlaces [list $name $size $cx $strapX $plateX $top $bottom]
+    lappend columns [list $top $strapX {} $capLevel capstrap]
+    lappend columns [list $bottom $plateX {} $capLevel capplate]
+    set capX [expr {$capX + 2 * $half + $capGap}]
+}
+
+# Presence of each net on the levels
+set presence [dict create]
+foreach terminal $terminals {
+    dict lappend presence [lindex $terminal 0] [lindex $terminal 2]
+}
+dict lappend presence vdda [dict get $levelOf ntap]
+
+proc lowest {net} {
+    global presence
+    return [tcl::mathfunc::min {*}[dict get $presence $net]]
+}
+proc highest {net} {
+    global presence
+    return [tcl::mathfunc::max {*}[dict get $presence $net]]
+}
+
+# Fill in the low ends of the capacitor columns
+set filled {}
+foreach column $columns {
+    lset column 2 [lowest [lindex $column 0]]
+    lappend filled $column
+}
+set columns $filled
+
+proc conflicts {x low high} {
+    global columns
+    foreach column $columns {
+        lassign $column net cx clow chigh
+        if {abs($cx - $x) < 0.6 && $low <= $chigh && $clow <= $high} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# Pin placement along the bottom edge
+set ports {outp outn cmc vcm vbcm rst p1 p1b p2 p2b vdda vssa}
+set pins [dict create]
+
+proc centre {net} {
+    global terminals
+    set sum 0.0
+    set count 0
+    foreach terminal $terminals {
+        if {[lindex $terminal 0] eq $net} {
+            set sum [expr {$sum + [lindex $terminal 1]}]
+            incr count
+        }
+    }
+    return [expr {$sum / $count}]
+}
+
+proc wide {net} {
+    return [expr {$net eq "vdda" || $net eq "vssa"}]
+}
+
+proc pinFree {net x} {
+    global pins originX cellWidth
+    if {$x < $originX || $x > $cellWidth - $originX} {return 0}
+    dict for {other otherX} $pins {
+        if {abs($otherX - $x) < 2.0 + [wide $net] + [wide $other]} {return 0}
+    }
+    return [expr {![conflicts $x 0 [highest $net]]}]
+}
+
+proc placePin {net x} {
+    global pins columns
+    set x [snap $x]
+    dict set pins $net $x
+    lappend columns [list $net $x 0 [highest $net] pin]
+}
+
+proc placeNear {net preferred} {
+    for {set step 0} {$step < 1000} {incr step} {
+        foreach sign {-1 1} {
+            set x [snap [expr {round($preferred / 0.2) * 0.2 + $sign * $step * 0.2}]]
+            if {[pinFree $net $x]} {
+                placePin $net $x
+                return
+            }
+        }
+    }
+    error "no pin place for $net"
+}
+
+# Mirror a pair of pins about an axis
+proc placePair {left right axis} {
+    for {set step 0} {$step < 400} {incr step} {
+        set distance [expr {1.0 + 0.2 * $step}]
+        if {[pinFree $left [expr {$axis - $distance}]] && [pinFree $right [expr {$axis + $distance}]]} {
+            placePin $left [expr {$axis - $distance}]
+            placePin $right [expr {$axis + $distance}]
+            return
+        }
+    }
+    error "no pin places for $left and $right"
+}
+
+# Keep cmc on the axis with the outputs mirrored about it, so both sense capacitors see the same wiring
+set axis [expr {$cellWidth / 2.0}]
+placePin cmc $axis
+placePair outp outn $axis
+placeNear vssa 0.0
+placeNear vdda $cellWidth
+foreach net $ports {
+    if {![dict exists $pins $net]} {placeNear $net [centre $net]}
+}
+
+# Route the nets that reach several levels through their own columns
+set columnNets {}
+foreach column $columns {lappend columnNets [lindex $column 0]}
+foreach net [lsort [dict keys $presence]] {
+    if {[lsearch $columnNets $net] >= 0} continue
+    if {[lowest $net] == [highest $net]} continue
+    set preferred [centre $net]
+    set placed 0
+    for {set step 0} {$step < 200} {incr step} {
+        foreach sign {1 -1} {
+            set x [snap [expr {round($preferred / 0.3) * 0.3 + $sign * $step * 0.3}]]
+            if {$x < $originX || $x > $cellWidth - $originX} continue
+            if {![conflicts $x [lowest $net] [highest $net]]} {
+                lappend columns [list $net $x [lowest $net] [highest $net] free]
+                set placed 1
+                break
+            }
+        }
+        if {$placed} break
+    }
+    if {!$placed} {error "no column for $net"}
+}
+
+# Assign channel tracks by the left-edge rule
+set tracks [dict create]
+set trackCount [dict create]
+set index 0
+foreach level $levels {
+    if {[lindex $level 0] ne "chan"} {
+        incr index
+        continue
+    }
+    set spans [dict create]
+    foreach terminal $terminals {
+        lassign $terminal net x terminalLevel
+        if {$terminalLevel == $index} {dict lappend spans $net $x}
+    }
+    foreach column $columns {
+        lassign $column net x low high
+        if {$low <= $index && $index <= $high && [dict exists $spans $net]} {
+            dict lappend spans $net $x
+        }
+    }
+    set intervals {}
+    dict for {net xs} $spans {
+        set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+        set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+
+        # Stretch short tracks to the minimum Metal3 area
+        if {$right - $left < 0.6} {
+            set middle [expr {($left + $right) / 2.0}]
+            set left [expr {$middle - 0.3}]
+            set right [expr {$middle + 0.3}]
+        }
+        lappend intervals [list $net $left $right]
+    }
+    set ends {}
+    foreach interval [lsort -real -index 1 $intervals] {
+        lassign $interval net left right
+        set chosen -1
+        for {set track 0} {$track < [llength $ends]} {incr track} {
+            if {[lindex $ends $track] + 0.3 <= $left} {
+                set chosen $track
+                break
+            }
+        }
+        if {$chosen < 0} {
+            set chosen [llength $ends]
+            lappend ends $right
+        } else {
+            lset ends $chosen $right
+        }
+        dict set tracks $index $net [list $chosen $left $right]
+    }
+    dict set trackCount $index [llength $ends]
+    incr index
+}
+
+# Stack the levels bottom to top
+set trackPitch 0.6
+set levelBottom [dict create]
+set rowBase [dict create]
+set y 0.0
+set index 0
+foreach level $levels {
+    lassign $level kind name
+    switch $kind {
+        pin {
+            dict set levelBottom $index 0.0
+            set y [expr {$ringWidth + 1.0}]
+        }
+        chan {
+            dict set levelBottom $index $y
+            set y [expr {$y + [dict get $trackCount $index] * $trackPitch}]
+        }
+        row {
+            set tallest 0.0
+            foreach item $devices {
+                if {[lindex $item 4] eq $name} {set tallest [expr {max($tallest, [lindex $item 2])}]}
+            }
+            set y [expr {$y + 0.6}]
+            dict set levelBottom $index $y
+            dict set rowBase $index [snap $y]
+            set y [expr {$y + $tallest + 1.0}]
+        }
+        band {
+            set y [expr {$y + 0.6}]
+            dict set levelBottom $index $y
+            set y [expr {$y + 1.0}]
+        }
+        caps {
+            set y [expr {$y + 2.0}]
+            dict set levelBottom $index $y
+            set tallest 0.0
+            foreach cap $caps {set tallest [expr {max($tallest, [lindex $cap 1])}]}
+            set y [expr {$y + 3.0 + $tallest + 1.2}]
+        }
+        ring {
+            set y [expr {$y + 1.2}]
+            dict set levelBottom $index $y
+            set y [expr {$y + $ringWidth}]
+        }
+    }
+    if {$kind eq "chan"} {set y [expr {$y + 0.2}]}
+    incr index
+}
+set cellHeight [snap $y]
+
+proc trackY {level net} {
+    global tracks levelBottom trackPitch
+    set track [lindex [dict get $tracks $level $net] 0]
+    return [snap [expr {[dict get $levelBottom $level] + ($track + 0.5) * $trackPitch}]]
+}
+
+# Start the cell
+puts "drawing $cell: [llength $devices] transistors, [llength $columns] columns"
+set drawing ${cell}_draw
+load $drawing
+box values 0 0 0 0
+
+# Draw the devices
+foreach item $devices {
+    lassign $item name model w l row x
+    set base [dict get $rowBase [dict get $levelOf $row]]
+    device $name $model $w $l $x [expr {$base + $w / 2.0}]
+}
+
+# Draw the capacitors with their strap, island and plate contacts
+set capBottom [dict get $levelBottom $capLevel]
+set capY [dict create]
+foreach place $capPlaces {
+    lassign $place name size cx strapX plateX top bottom
+    set plateBottom [expr {$capBottom + 3.0}]
+    set cy [snap [expr {$plateBottom + $size / 2.0 + 0.6}]]
+    box values [snap [expr {$cx - $size / 2.0 - 0.6}]] [snap $plateBottom] [snap [expr {$cx - $size / 2.0 - 0.6}]] [snap $plateBottom]
+    magic::gencell sg13g2::cap_cmim $name w $size l $size
+    set islandY [expr {$plateBottom - 1.0}]
+    rect m5 [expr {$strapX - 0.6}] [expr {$islandY - 1.45}] [expr {$strapX + 0.6}] [expr {$islandY + 0.6}]
+    rect via5 [expr {$strapX - 0.31}] [expr {$islandY - 0.31}] [expr {$strapX + 0.31}] [expr {$islandY + 0.31}]
+    rect m6 [expr {$strapX - 0.9}] [expr {$islandY - 0.65}] [expr {$strapX + 0.9}] [expr {$cy - $size / 2.0 + 1.0}]
+    via 4 $strapX [expr {$islandY - 1.1}]
+    via 4 $plateX [expr {$plateBottom + 0.3}]
+    dict set capY $name,$top [snap [expr {$islandY - 1.1}]]
+    dict set capY $name,$bottom [snap [expr {$plateBottom + 0.3}]]
+}
+
+# Draw the stubs from the device terminals to their tracks
+foreach terminal $terminals {
+    lassign $terminal net x level name
+    set target [trackY $level $net]
+    set item [lsearch -inline -index 0 $devices $name]
+    set w [lindex $item 2]
+    set base [dict get $rowBase [dict get $levelOf [lindex $item 4]]]
+    set middle [expr {$base + $w / 2.0}]
+    if {$target < $middle} {
+        rect m2 [expr {$x - 0.1}] $target [expr {$x + 0.1}] $middle
+    } else {
+        rect m2 [expr {$x - 0.1}] [expr {$middle + $w / 2.0}] [expr {$x + 0.1}] $target
+    }
+    via 2 $x $target
+}
+
+# Draw the tracks
+dict for {level nets} $tracks {
+    dict for {net span} $nets {
+        lassign $span track left right
+        set y [trackY $level $net]
+        rect m3 $left [expr {$y - 0.15}] $right [expr {$y + 0.15}]
+    }
+}
+
+# Draw the columns and their contacts
+set ntapLevel [dict get $levelOf ntap]
+foreach column $columns {
+    lassign $column net x low high kind
+    set ys {}
+    for {set level $low} {$level <= $high} {incr level} {
+        if {[dict exists $tracks $level $net]} {
+            set y [trackY $level $net]
+            via 3 $x $y
+            lappend ys $y
+        }
+        if {$level == $ntapLevel && $net eq "vdda"} {
+            set y [snap [expr {[dict get $levelBottom $level] + 0.5}]]
+            stack $x $y 1 4
+            lappend ys $y
+        }
+    }
+    if {$kind eq "pin"} {lappend ys [expr {$ringWidth / 2.0}]}
+    if {$kind eq "capstrap" || $kind eq "capplate"} {
+        foreach place $capPlaces {
+            lassign $place name size cx strapX plateX top bottom
+            if {$kind eq "capstrap" && $strapX == $x} {lappend ys [dict get $capY $name,$top]}
+            if {$kind eq "capplate" && $plateX == $x} {lappend ys [dict get $capY $name,$bottom]}
+        }
+    }
+    rect m4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
+}
+
+# Draw the substrate ring
+# The diffusion is drawn 30 nm inside the cell edge, where the pSD implant that Magic
+# grows around it ends. The ring metal reaches the edge, so the cell spans exactly
+# (0, 0) to its width and height in both the .mag and the GDS.
+set ringTop [expr {$cellHeight - $ringWidth}]
+set edge 0.03
+set far [expr {$cellWidth - $edge}]
+set high [expr {$cellHeight - $edge}]
+foreach {x1 y1 x2 y2} [list $edge $edge $far $ringWidth $edge $ringTop $far $high \
+        $edge $edge $ringWidth $high [expr {$cellWidth - $ringWidth}] $edge $far $high] {
+    rect psd $x1 $y1 $x2 $y2
+}
+set inset 0.22
+foreach {x1 y1 x2 y2} [list $inset $inset [expr {$cellWidth - $inset}] [expr {$ringWidth - $inset}] \
+        $inset [expr {$ringTop + $inset}] [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}] \
+        $inset $inset [expr {$ringWidth - $inset}] [expr {$cellHeight - $inset}] \
+        [expr {$cellWidth - $ringWidth + $inset}] $inset [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}]] {
+    rect psc $x1 $y1 $x2 $y2
+}
+set inner [expr {$ringWidth - 0.12}]
+foreach {x1 y1 x2 y2} [list 0 0 $cellWidth $inner 0 [expr {$cellHeight - $inner}] $cellWidth $cellHeight \
+        0 0 $inner $cellHeight [expr {$cellWidth - $inner}] 0 $cellWidth $cellHeight] {
+    rect m1 $x1 $y1 $x2 $y2
+}
+
+# Draw the n-well with its tap band
+set pmosLevel [dict get $levelOf pmos]
+set wellBottom [expr {[dict get $rowBase $pmosLevel] - 1.2}]
+set wellTop [expr {[dict get $levelBottom $ntapLevel] + 1.6}]
+set wellLeft [expr {$ringWidth + 1.2}]
+set wellRight [expr {$cellWidth - $ringWidth - 1.2}]
+rect nwell $wellLeft $wellBottom $wellRight $wellTop
+set tapBottom [dict get $levelBottom $ntapLevel]
+rect nsd [expr {$wellLeft + 0.6}] $tapBottom [expr {$wellRight - 0.6}] [expr {$tapBottom + 1.0}]
+rect nsc [expr {$wellLeft + 0.8}] [expr {$tapBottom + 0.32}] [expr {$wellRight - 0.8}] [expr {$tapBottom + 0.68}]
+rect m1 [expr {$wellLeft + 0.7}] [expr {$tapBottom + 0.2}] [expr {$wellRight - 0.7}] [expr {$tapBottom + 0.8}]
+
+# Flatten, so the generated cell names never meet those of another block
+flatten -nolabels $cell
+load $cell
+
+# Label the pins
+set index 1
+foreach net $ports {
+    set x [dict get $pins $net]
+    set half 0.3
+    if {$net eq "vdda" || $net eq "vssa"} {set half 1.0}
+    rect m4 [expr {$x - $half}] 0 [expr {$x + $half}] $ringWidth
+    via 3 $x [expr {$ringWidth / 2.0}] 0.4
+    if {$net eq "vssa"} {stack $x [expr {$ringWidth / 2.0}] 1 4}
+    box values [snap [expr {$x - $half}]] 0 [snap [expr {$x + $half}]] $ringWidth
+    label $net c m4
+    port make $index
+    puts "pin $net x=$x"
+    incr index
+}
+
+# Write the cell
+file mkdir $root/build/layout $root/build/gds
+select top cell
+puts "cell $cell spans [box values] um"
+gds write $root/build/gds/$cell.gds
+save $root/build/layout/$cell.mag
+quit -noprompt
