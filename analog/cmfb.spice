@@ -31,8 +31,16 @@ xmbp rbp p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * Start from vbcm
-* cmc has no DC path through the capacitors, so the reset ties it to the
-* replica's level and the common-mode loop starts from a defined state.
-xmrst cmc rst vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; about 200 kohm, weak against the refresh caps
+* cmc has no DC path through the capacitors, so the reset ties it to the replica's level,
+* through about 200 kohm so that the refresh caps still hold the common mode. The
+* resistance is a channel held on, because a long switch dumped its channel charge into
+* vbcm and drove it to -0.7 V at each reset release.
+xmrst cmc rst tie vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum switch, little charge to inject
+xmtie tie vdda vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; always on, about 200 kohm
+
+* Hold vbcm
+* The refresh caps reach vbcm in phi2 with whatever charge the output common mode left
+* on them. During start-up this pulled the replica diode's node to -0.7 V at ff_cold.
+xcbcm vbcm vssa cap_cmim w=18.3u l=18.3u                     ; 0.5 pF, five times the refresh caps
 
 .ends cmfb

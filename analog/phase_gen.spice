@@ -44,12 +44,16 @@ xm26 p2db p2d vdda vdda sg13_hv_pmos w=6u l=0.4u
 
 * Delay the enables
 * fb1 and fb2 are slow copies of p1db and p2db, and they set the gap from the fall of one
-* delayed phase to the rise of the other. Keep L at 3 um: with 4 um the uic start of the
-* transient fails at ss_cold.
-xm27 fb1 p1d vssa vssa sg13_hv_nmos w=0.5u l=3u               ; 1.3 ns gap at ff_cold
-xm28 fb1 p1d vdda vdda sg13_hv_pmos w=0.5u l=3u
-xm29 fb2 p2d vssa vssa sg13_hv_nmos w=0.5u l=3u               ; same as fb1
-xm30 fb2 p2d vdda vdda sg13_hv_pmos w=0.5u l=3u
+* delayed phase to the rise of the other. The delay is set by a capacitor rather than by
+* long channels alone: with 3 um channels and only wiring on fb1 and fb2, the gate charge
+* kicked both nodes 0.7 V past the rails at each p1d and p2d edge, and the forward-biased
+* junctions stopped converter transients at ff_cold with a timestep too small.
+xm27 fb1 p1d vssa vssa sg13_hv_nmos w=0.5u l=1.5u             ; 1.2 ns gap at ff_cold
+xm28 fb1 p1d vdda vdda sg13_hv_pmos w=0.5u l=1.5u
+xm29 fb2 p2d vssa vssa sg13_hv_nmos w=0.5u l=1.5u             ; same as fb1
+xm30 fb2 p2d vdda vdda sg13_hv_pmos w=0.5u l=1.5u
+xcfb1 fb1 vssa cap_cmim w=3.16u l=3.16u                        ; 15 fF, keeps the kick within 0.15 V of the rails
+xcfb2 fb2 vssa cap_cmim w=3.16u l=3.16u
 
 * Drive the strobe
 xm31 strobe core1b vssa vssa sg13_hv_nmos w=1u l=0.45u        ; rises with p1, 0.53 ns edges at tt
