@@ -31,10 +31,10 @@ xmbp rbp p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * Start from vbcm
-* cmc has no DC path through the capacitors, so the reset ties it to the replica's level,
-* through about 200 kohm so that the refresh caps still hold the common mode. The
-* resistance is a channel held on, because a long switch dumped its channel charge into
-* vbcm and drove it to -0.7 V at each reset release.
+* cmc has no DC path through the capacitors, so rst, asserted while the logic is held in
+* reset at power-up, ties it to the replica's level through about 200 kohm. The resistance
+* is a channel held on, because a long switch dumped its channel charge into vbcm and
+* drove it to -0.7 V at each release.
 xmrst cmc rst tie vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum switch, little charge to inject
 xmtie tie vdda vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; always on, about 200 kohm
 

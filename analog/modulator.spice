@@ -1,7 +1,7 @@
 * Modulator
 
 .subckt modulator vinp vinn vrefp vrefn vcm clk
-+ sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 rst_in
++ sel_in0 sel_in1 sel_in2 sel_in3 sel_in4 sel_in5 sel_in6 rst_in cmrst_in
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 sample vdda vddd vssa
 
 * bias
@@ -17,6 +17,7 @@ xlsel4 sel_in4 sel4 selb4 vddd vdda vssa level_up
 xlsel5 sel_in5 sel5 selb5 vddd vdda vssa level_up
 xlsel6 sel_in6 sel6 selb6 vddd vdda vssa level_up
 xlrst rst_in rst rstb vddd vdda vssa level_up
+xlcmrst cmrst_in cmrst cmrstb vddd vdda vssa level_up
 
 * phases
 xphase clk_hv p1 p1b p1d p1db p2 p2b p2d p2db pa pab strobe strobeb vdda vssa phase_gen
@@ -25,9 +26,9 @@ xphase clk_hv p1 p1b p1d p1db p2 p2b p2d p2db pa pab strobe strobeb vdda vssa ph
 xldpa pab sample vddd vssa level_down
 
 * loop filter
-xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst
+xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst
 + p1 p1b p1d p1db p2 p2b p2d p2db ib_ota x1p x1n vdda vssa int1
-xint2 x1p x1n vcm rst p1 p1b p1d p1db p2 p2b p2d p2db ib_ota2 x2p x2n vdda vssa int2
+xint2 x1p x1n vcm rst cmrst p1 p1b p1d p1db p2 p2b p2d p2db ib_ota2 x2p x2n vdda vssa int2
 
 * quantizer
 xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b pa pab strobe

@@ -18,12 +18,19 @@ from nowel_tally import measure  # noqa: E402
 from nowel_tally.events import bus_value, read_eprint  # noqa: E402
 
 PERIOD_NS = 1e3 / 6.144
-FIRST_EDGE_NS = 20.0
+# CLK starts 0.4 us after the supplies have ramped, as the power-up sequence
+# asks. Clocked during the ramp at ff_cold, the comparators' kickback pushed
+# the adder plates 0.5 V below ground while the first integrator's outputs
+# were still at 0 V, and the transient stopped with a timestep too small.
+FIRST_EDGE_NS = 500.0
 RAMP_NS = 100.0
-RESET_RELEASE_EDGE = 4
+RESET_RELEASE_EDGE = 3
 FIRST_CONVERSION_EDGE = RESET_RELEASE_EDGE + 5
 RESET_CYCLES = 2
 LOGIC_DELAY_NS = 0.1
+# The bridges are ideal sources, so each logic output reaches its buffer
+# through the output resistance of a small gate.
+DRIVER_OHMS = 1000
 CYCLES = {"fast": 64, "precise": 256}
 LEAF_CELLS = ["bias", "phase_gen", "level_up", "level_down", "ota", "cmfb", "int1_switches", "int1_caps", "int1",
               "ota2", "cmfb2", "int2_switches", "int2_caps", "adder", "ladder", "comparator"]
@@ -57,7 +64,22 @@ def input_source(inputs, cycles, vcm, sign):
     return " ".join(f"{t:.3f}n {v:.6f}" for t, v in points)
 
 
-SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3"
+SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3 klu"
+
+
+def select_latches(netlist_text):
+    """The seven latched-select nodes of int1, as schematic or extracted netlist names them.
+
+    An extracted int1 is flat, so its inner net xswitches/hold0 is called
+    xswitches_hold0.
+    """
+    if re.search(r"^\.subckt int1 ", netlist_text, re.M | re.I) is None:
+        raise measure.MeasureError("the netlist holds no int1")
+    if re.search(r"\bxswitches_hold0\b", netlist_text):
+        return [f"xmod.xint1.xswitches_hold{unit}" for unit in range(7)]
+    if re.search(r"^\.subckt int1_switches ", netlist_text, re.M | re.I):
+        return [f"xmod.xint1.xswitches.hold{unit}" for unit in range(7)]
+    raise measure.MeasureError("int1's latched selects are in neither the schematic nor an extraction")
 
 
 def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
@@ -78,9 +100,11 @@ def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, op
     integrator = "save v(xmod.x1p) v(xmod.x1n)\n" if hold_code is not None else ""
     hold_write = "wrdata x1.txt v(xmod.x1p)-v(xmod.x1n)\n" if hold_code is not None else ""
     data = " ".join(DATA_BITS)
-    holds = " ".join(f"xmod.xint1.xswitches.hold{unit}" for unit in range(7))
+    holds = " ".join(select_latches(Path(netlist).read_text()))
     select_d = " ".join(SELECT_NAMES)
     buffers = "\n".join(f"xbuf{unit} sel_lv{unit} sel_a{unit} vddd 0 sg13g2_buf_1" for unit in range(7))
+    drive = " ".join(f"sel_drive{unit}" for unit in range(6, -1, -1))
+    drivers = "\n".join(f"rdrive{unit} sel_drive{unit} sel_a{unit} {DRIVER_OHMS}" for unit in range(7))
     return f"""convert
 .include {header}
 .include {netlist}
@@ -112,9 +136,10 @@ vmode mode 0 {"{vddd}" if mode == "precise" else "0"}
 
 * the converter
 xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
-+ therm0 therm1 therm2 therm3 therm4 therm5 therm6 sample vdda vddd 0 modulator
++ cmrst_in therm0 therm1 therm2 therm3 therm4 therm5 therm6 sample vdda vddd 0 modulator
 {buffers.replace("sel_lv", "sel_in").replace("sel_a", "sel_a")}
 xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
+xbufcmrst cmrst_in cmrst_a vddd 0 sg13g2_buf_1
 
 * logic
 .model logic d_cosim simulation="{COSIM}" delay={LOGIC_DELAY_NS}n
@@ -122,8 +147,11 @@ xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
 .model to_analog dac_bridge out_low=0 out_high={{vddd}} t_rise=200p t_fall=200p
 {forced}
 abridge_in [sample clk rst_n start mode {therm}] [sample_d clk_d rst_d start_d mode_d {therm_d}] to_digital
-alogic [sample_d clk_d rst_d start_d mode_d {therm_d}] [busy valid data_mode {data} int_rst {sel_d}] logic
-abridge_out [{sel_d} int_rst] [{sel_a} rst_a] to_analog
+alogic [sample_d clk_d rst_d start_d mode_d {therm_d}] [cm_rst busy valid data_mode {data} int_rst {sel_d}] logic
+abridge_out [{sel_d} int_rst cm_rst] [{drive} rst_drive cmrst_drive] to_analog
+{drivers}
+rdriverst rst_drive rst_a {DRIVER_OHMS}
+rdrivecmrst cmrst_drive cmrst_a {DRIVER_OHMS}
 
 * select edges in phi2
 .model to_digital_hv adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=100p fall_delay=100p

@@ -42,9 +42,7 @@ rpab pabs pab 50
 vrst rsts 0 dc 0
 rrst rsts rst 50
 
-* The CMFB's start-up tie stays open in every configuration. It is a weak
-* resistance in parallel with the refresh caps' DC path, which this static
-* analysis cannot show, and above a few MHz the caps outweigh it.
+* The CMFB's power-up tie is open, as it is whenever the logic is out of reset
 vrstcm rst_cm 0 dc 0
 
 * First integrator outputs, held at vcm

@@ -57,12 +57,16 @@ rpab pabs pab 50
 vrst rsts 0 pwl(0 {vdd} {resets*tclk-tlead+1n} {vdd} {resets*tclk-tlead+1n+edge} 0)
 rrst rsts rst 50
 
+* Power-up tie of the CMFB, released after the first cycle as the logic does
+vcmrst cmrsts 0 pwl(0 {vdd} {tclk-tlead+1n} {vdd} {tclk-tlead+1n+edge} 0)
+rcmrst cmrsts cmrst 50
+
 * Code 7 in every cycle
 vsel sels 0 dc {vdd}
 rsel sels sel 50
 
 * First integrator
-xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst
+xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
 
 * Second integrator's sampling network, its OTA outputs held at vcm
@@ -78,11 +82,6 @@ rx2n x2ns x2n 50
 xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
-
-* Start the CMFB sense caps near vcm - vbcm
-* The switched-capacitor CMFB gives cmc no DC path, so the operating point holds it here
-* and the reset cycles let the refresh caps take over.
-.ic v(xint1.cmc)=0.8 v(x1p)=1.5 v(x1n)=1.5
 
 * Start the operating point near the working bias
 .nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota.tail)=2.28

@@ -20,6 +20,30 @@ vlnggen output name
    With SystemVerilog sources only, vlnggen finds no ``.v`` name to build on
    and writes a library called ``.so``. The Makefile renames it.
 
+Applied code against counted code
+   The DAC selects were a combinational rotation of the live comparator
+   outputs, so every comparator edge produced a d_cosim output event. When two
+   comparators resolved less than the d_cosim delay (0.1 ns) apart inside one
+   accepted analog step, d_cosim called its output routine twice in one
+   evaluation, and the second call cleared the first select's change. That
+   unit stayed off until the logic next drove it low, 158 to 321 ns later.
+   In a conversion of +0.4 V at tt (Gear, xtrtol 3) this happened five
+   times and the result read +0.4325 V. ngspice printed no warning. The
+   logic now loads the rotated selects and the counted code from one
+   register, clocked by ``SAMPLE`` (phi_a shifted down to VDDD by
+   ``level_down``), which rises after every comparator has decided. The
+   selects therefore change at one edge only, and the DAC applies the counted
+   code whatever the time steps. ``make cosim_loss`` keeps a small deck that
+   shows the loss with ngspice 45, and the convert bench counts the phi2
+   phases whose latched selects disagree with the counted code.
+
+BUSY before DATA
+   With START high for one conversion only, BUSY fell at the rise after the
+   last integration cycle, one cycle before DATA loaded, so a host that read
+   DATA when BUSY fell got the previous result. BUSY now stays high through
+   the tail cycle and falls at the rise that loads DATA
+   (``tests/logic/conversion_tb.sv``).
+
 Converter simulation
 --------------------
 
@@ -137,9 +161,26 @@ Common-mode return ratio at 180 degrees
    broken at the outputs, which see every common-mode path.
 
 CMFB start
-   cmc has no DC path, so a transient that starts from zero leaves it at 0 V.
-   The settle bench starts from an initial condition and three reset cycles,
-   and the convert bench sets cmc to 0.8 V at the start.
+   cmc has no DC path, so a transient that starts from zero left it at 0 V,
+   and every bench forced it to 0.8 V. cmfb and cmfb2 now tie cmc to vbcm
+   while CM_RST is high, and no bench sets an initial condition. CM_RST
+   follows the logic's own reset, so it acts at power-up and never during a
+   conversion. Tied to the integrators' rst instead, a plain switch
+   (1/0.45 um) broke the common-mode loop in the two reset cycles of every
+   conversion: the first integrator's outputs went to 3.3 V and the second's
+   to 0 V, and took two integration cycles to come back. A weaker tie of
+   about 200 kohm held the common mode at tt but not at ff_cold, where the
+   outputs again sat at 3.6 V through reset and pushed the top plates to
+   4.1 V. The tie is still about 200 kohm. A long switch gave that
+   resistance first, but its channel charge drove vbcm to -0.7 V at each
+   release at ff_cold, so a minimum switch now sits in series with a 0.5/10
+   um channel that is always on.
+
+vbcm disturbed by the refresh caps
+   In phi2 the refresh caps connect to vbcm with the charge that the output
+   common mode left on them. During start-up at ff_cold this pulled the
+   replica diode's node to -0.7 V. A 0.5 pF cap (0.25 pF in cmfb2) now holds
+   vbcm.
 
 Switch kick in the settling window
    The final value was first read at the 90 % point of the phi2 fall, after
@@ -217,6 +258,26 @@ Non-overlap
    phases at tt. Slow feedback inverters (0.5/3 um) set the gap to 1.3 ns at
    ff_cold and 1.9 ns at tt. With 4 um the ``uic`` start stopped at ss_cold
    with a timestep too small.
+
+Feedback nodes past the rails
+   With only wiring on fb1 and fb2, the gate charge of the 0.5/3 um feedback
+   inverters kicked both nodes 0.7 V past the rails at every p1d and p2d
+   edge (4.38 V and -0.69 V at ff_cold), and the forward-biased junctions
+   stopped converter transients with a timestep too small, for example at
+   688 ns in a conversion of +0.65 V at ff_cold. A 15 fF cap on each node
+   with 0.5/1.5 um inverters gives the same gaps (1.24 ns at ff_cold, 2.95 ns
+   at ss_hot, against 1.32 and 2.81 ns) and keeps both nodes within 0.13 V of
+   the rails (phase_gen bench).
+
+Bias kick node at -10 V
+   The start-up pull-up is two 0.5/40 um PMOS in series. As they turn on in
+   a 100 ns supply ramp, each channel draws about 60 fC of inversion charge
+   from its ends, and the bare midpoint went to -10 V at ff_cold (-12 V in a
+   two-device test deck, 0 V with 5 um channels). kick stayed low, so the
+   core waited for leakage, and the transient later stopped with a timestep
+   too small. A 100 fF cap from each node to vdda holds both nodes at the
+   supply as it ramps and raises kick at once. The bias_startup bench still
+   reads 0 us at every corner.
 
 Adder reset delay
    pa came 12.3 ns after the strobe at ff_cold, short of the 15 ns that the

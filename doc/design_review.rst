@@ -35,7 +35,7 @@ listed here with its fix and with the test or run that now covers it.
      - The accumulators and the pointer count on the rises of I1 to I(N-1)
        and of the next R1, the pointer holds 0 until I1, and DATA loads at
        R2.
-     - ``tests/logic/first_code_tb.sv`` (run by ``make test``): only the first
+     - ``tests/logic/conversion_tb.sv`` (run by ``make test``): only the first
        code is one count higher and DATA rises by exactly 2,080 (fast) and
        32,896 (precise). Linearity and offset rows.
    * - 3
@@ -93,7 +93,7 @@ listed here with its fix and with the test or run that now covers it.
      - VALID pulsed only when DATA changed, so equal results were lost.
      - moderate
      - VALID pulses at every load of DATA.
-     - ``tests/logic/first_code_tb.sv`` reads each result at its VALID pulse.
+     - ``tests/logic/conversion_tb.sv`` reads each result at its VALID pulse.
        The self-checking bench case with two equal results is still to be
        written.
    * - 10
@@ -110,3 +110,110 @@ listed here with its fix and with the test or run that now covers it.
      - 7 x 256 x 257 x 258 / 6 = 19,803,392.
      - ``tests/test_measure.py`` checks the figure. The logic bench case with
        every code at 7 is still to be written.
+
+Second review of the plan
+-------------------------
+
+Two more cases were found by reading the plan and the specification, without
+simulation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The first integrator was to be drawn as four cells, each extracted
+       alone, and the settling row named the OTA. The wiring of the unit
+       array and between the cells was in no run: 100 fF more on each
+       summing node lowers the feedback factor from 0.60 to 0.58 and adds
+       about 2 ns of settling, so a row reading 59 ns could pass while the
+       drawn integrator needs 61 ns.
+     - serious
+     - int1 is placed and routed from its four cells and checked and
+       extracted as one cell. The settling row names int1, and the convert,
+       settle and offset benches simulate the extracted int1.
+     - settling row on the extracted int1 at every corner, and the int1
+       configuration of kind analog.
+   * - 13
+     - With START pulsed for one conversion, the last code had no defined
+       count and load, and BUSY fell one cycle before DATA loaded, so a host
+       that read DATA when BUSY fell got the previous result.
+     - serious
+     - The two rises after the last integration cycle always count the last
+       code and load DATA with VALID, whatever START does, and BUSY stays
+       high until the rise that loads DATA.
+     - ``tests/logic/conversion_tb.sv``: START high for one cycle, in both
+       modes, checks the result and that BUSY does not fall before the load.
+
+Review of the first landing
+---------------------------
+
+The first landing was read cell by cell and its convert bench was rerun with
+the node traces needed to follow one conversion.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 14
+     - In 9 of 77 cycles of a conversion of +0.4 V at tt the DAC applied one
+       unit fewer than the logic counted, and the result read 1.6 % FS high.
+       d_cosim dropped the select change of the first of two comparators that
+       resolved within its output delay in one analog step.
+     - serious
+     - The logic loads the DAC selects and the counted code from one
+       register, clocked by SAMPLE after every comparator has decided, so
+       the selects change at one edge only. The loss is kept as a small deck.
+     - ``disagreements`` row of the project's configuration at every corner,
+       ``make cosim_loss``, and ``make sweep`` (``doc/recorded_runs.rst``).
+   * - 15
+     - Converter transients stopped with a timestep too small on phase
+       edges, and a retry under other options doubled their CPU time.
+     - serious
+     - Three nodes that left the rails were found and held: the bias
+       start-up midpoint (-10 V), the phase generator's enable feedback
+       (0.7 V past both rails) and the integrators' common mode in reset.
+       The retry was removed, so a transient that stops fails its bench.
+     - every convert transient of ``signoff run``, and ``make sweep``.
+   * - 16
+     - cmc had no DC path, and every bench forced it to 0.8 V.
+     - serious
+     - cmc is tied to vbcm through about 200 kohm while the logic is in
+       reset (CM_RST). No bench sets an initial condition.
+     - convert, settle and offset benches, which start from their supplies.
+   * - 17
+     - The offset sigma was 4.3 mV against the 2 mV budget.
+     - serious
+     - Each device group's share was simulated and the OTA resized
+       (``doc/design_notes.rst``). The offset bench is the first integrator
+       alone, so its 20 samples run in CI.
+     - offset row (20 samples at tt) and ``make mc``.
+   * - 18
+     - The level shifter, which also carries the clock, had no bench at its
+       worst crossing (ss, -40 C, VDDA 3.6 V, VDDD 1.08 V).
+     - moderate
+     - A level_up deck prints its rise and fall delay.
+     - level_up row of the project's configuration at that crossing.
+   * - 19
+     - The documents quoted CPU times of an ngspice build that no clean
+       machine has.
+     - moderate
+     - Only the installed ngspice is quoted, with times measured side by
+       side in one run.
+     - ``cpu_s`` of the convert bench and the README's run-time section.
+   * - 20
+     - The offset bench exited under CI=true, a switch in the product keyed
+       on the environment.
+     - moderate
+     - The switch was removed.
+     - offset row in CI.

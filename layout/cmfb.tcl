@@ -89,7 +89,7 @@ set nmosRow {
     {xmcp rbp p1 cmc}
     {xmvp rtp p2 vcm}
     {xmop rtp p1 outp}
-    {xmrst cmc rst vbcm}
+    {xmrst cmc rst tie}
     {xmon outn p1 rtn}
     {xmvn vcm p2 rtn}
     {xmcn cmc p1 rbn}
@@ -113,11 +113,17 @@ set originX [expr {$ringWidth + $margin}]
 set index 0
 foreach entry $nmosRow {
     lassign $entry name left gate right
-    set w 0.5
-    if {$name eq "xmrst"} {set w 1}
-    add $name sg13_hv_nmos $w 0.45 nmos [expr {$originX + $index * $pitch}] $left $gate $right
+    add $name sg13_hv_nmos 0.5 0.45 nmos [expr {$originX + $index * $pitch}] $left $gate $right
     incr index
 }
+
+# Place the tie channel past the right dummy, outside the mirrored group
+# Its 10 um gate would push the group off the cell axis, so it is kept out of the row width.
+set tieLength 10
+set tieGap [expr {0.415 + 0.77 + $tieLength / 2.0 + 0.19}]
+set tieSpan [expr {$tieGap + $tieLength / 2.0 + 0.34}]
+add xmtie sg13_hv_nmos 0.5 $tieLength nmos [expr {$originX + $width + $tieGap}] tie vdda vbcm
+
 set offset [expr {$originX + ([llength $nmosRow] - [llength $pmosRow]) * $pitch / 2.0}]
 set index 0
 foreach entry $pmosRow {
@@ -126,22 +132,38 @@ foreach entry $pmosRow {
     incr index
 }
 
-# Capacitors: name size top bottom side
-# The top plate leaves through a TopMetal1 strap on the outer side of each capacitor.
+# Capacitors: name size top bottom place
+# Each top plate leaves through a TopMetal1 strap to an island below it. The refresh
+# capacitors sit above the narrower sense capacitors and drop their columns past the
+# inner edge of them, so no column runs under another capacitor's bottom plate.
 set capGap 2.4
 set caps {
-    {xcrp 8.165 rtp rbp left}
-    {xcsp 5.77 outp cmc left}
-    {xcsn 5.77 outn cmc right}
-    {xcrn 8.165 rtn rbn right}
+    {xcbcm 18.3 vbcm vssa centre}
+    {xcrp 8.165 rtp rbp leftupper}
+    {xcsp 5.77 outp cmc leftlower}
+    {xcrn 8.165 rtn rbn rightupper}
+    {xcsn 5.77 outn cmc rightlower}
 }
-set capsWidth [expr {3 * $capGap}]
-foreach cap $caps {
-    set capsWidth [expr {$capsWidth + [lindex $cap 1] + 1.2}]
+proc capSize {place} {
+    global caps
+    return [lindex [lsearch -inline -index 4 $caps $place] 1]
 }
-set rowsWidth [expr {$width + 2.0}]
-set innerWidth [expr {max($capsWidth, $rowsWidth, 26.0)}]
-set cellWidth [snap [expr {ceil(($innerWidth + 2 * $originX) / 0.4) * 0.4}]]
+
+# Offsets from the axis of plate edges, straps and bottom plate columns
+set centreHalf [expr {[capSize centre] / 2.0 + 0.6}]
+set upperInner [expr {$centreHalf + $capGap}]
+set upperStrap [expr {$upperInner + 0.6 + 1.2}]
+set upperPlate [expr {$upperStrap - 0.9}]
+set lowerInner [expr {$upperStrap + 0.9}]
+set lowerOuter [expr {$lowerInner + [capSize leftlower] + 1.2}]
+set upperOuter [expr {$upperInner + [capSize leftupper] + 1.2}]
+set capsWidth [expr {2 * max($lowerOuter, $upperOuter)}]
+
+# Keep the upper straps clear of the sense capacitors' top metal
+set upperRise [expr {[capSize leftlower] + 4.0}]
+
+set rowsWidth [expr {$width + 2 * $tieSpan + 2 * $originX}]
+set cellWidth [snap [expr {ceil(max($capsWidth + 4.0, $rowsWidth) / 0.4) * 0.4}]]
 
 # Centre the rows in the cell
 set shift [snap [expr {($cellWidth - 2 * $originX - $width) / 2.0}]]
@@ -152,15 +174,12 @@ foreach item $devices {
 }
 set devices $moved
 
-# Terminal offsets of the generated devices
-set sourceOffset [dict create sg13_hv_nmos 0.415 sg13_hv_pmos 0.39]
-
 # Collect terminals: net x level device
 set terminals {}
 foreach item $devices {
     lassign $item name model w l row x left gate right
     set rowLevel [dict get $levelOf $row]
-    set dx [dict get $sourceOffset $model]
+    set dx [expr {$l / 2.0 + 0.19}]
     lappend terminals [list $left [expr {$x - $dx}] [expr {$rowLevel - 1}] $name]
     lappend terminals [list $right [expr {$x + $dx}] [expr {$rowLevel - 1}] $name]
     lappend terminals [list $gate $x [expr {$rowLevel + 1}] $name]
@@ -168,24 +187,41 @@ foreach item $devices {
 
 # Capacitor positions and their fixed columns
 set capLevel [dict get $levelOf caps]
-set capX [expr {$originX + ($cellWidth - 2 * $originX - $capsWidth) / 2.0}]
+set axis [expr {$cellWidth / 2.0}]
 set capPlaces {}
 set columns {}
 foreach cap $caps {
-    lassign $cap name size top bottom side
-    set half [expr {$size / 2.0 + 0.6}]
-    set cx [snap [expr {$capX + $half}]]
-    if {$side eq "left"} {
-        set strapX [snap [expr {$cx - $size / 2.0 + 1.2}]]
-        set plateX [snap [expr {$cx + $size / 2.0 - 0.4}]]
-    } else {
-        set strapX [snap [expr {$cx + $size / 2.0 - 1.2}]]
-        set plateX [snap [expr {$cx - $size / 2.0 + 0.4}]]
+    lassign $cap name size top bottom place
+    set sign [expr {[string match left* $place] ? -1 : 1}]
+    set rise 0.0
+    switch -glob $place {
+        centre {
+            set middle 0.0
+            set strap [expr {$size / 2.0 - 1.2}]
+            set sign -1
+        }
+        *upper {
+            set middle [expr {$upperInner + $size / 2.0 + 0.6}]
+            set strap $upperStrap
+            set plate $upperPlate
+            set rise $upperRise
+        }
+        *lower {
+            set middle [expr {$lowerInner + $size / 2.0 + 0.6}]
+            set strap [expr {$lowerOuter - 1.8}]
+            set plate [expr {$lowerInner + 1.0}]
+        }
     }
-    lappend capPlaces [list $name $size $cx $strapX $plateX $top $bottom]
+    set cx [snap [expr {$axis + $sign * $middle}]]
+    set strapX [snap [expr {$axis + $sign * $strap}]]
     lappend columns [list $top $strapX {} $capLevel capstrap]
-    lappend columns [list $bottom $plateX {} $capLevel capplate]
-    set capX [expr {$capX + 2 * $half + $capGap}]
+    if {$place eq "centre"} {
+        set plateX {}
+    } else {
+        set plateX [snap [expr {$axis + $sign * $plate}]]
+        lappend columns [list $bottom $plateX {} $capLevel capplate]
+    }
+    lappend capPlaces [list $name $size $cx $strapX $plateX $top $bottom $rise]
 }
 
 # Presence of each net on the levels
@@ -287,7 +323,6 @@ proc placePair {left right axis} {
 }
 
 # Keep cmc on the axis with the outputs mirrored about it, so both sense capacitors see the same wiring
-set axis [expr {$cellWidth / 2.0}]
 placePin cmc $axis
 placePair outp outn $axis
 placeNear vssa 0.0
@@ -409,8 +444,7 @@ foreach level $levels {
         caps {
             set y [expr {$y + 2.0}]
             dict set levelBottom $index $y
-            set tallest 0.0
-            foreach cap $caps {set tallest [expr {max($tallest, [lindex $cap 1])}]}
+            set tallest [expr {max([capSize centre], $upperRise + [capSize leftupper])}]
             set y [expr {$y + 3.0 + $tallest + 1.2}]
         }
         ring {
@@ -447,8 +481,8 @@ foreach item $devices {
 set capBottom [dict get $levelBottom $capLevel]
 set capY [dict create]
 foreach place $capPlaces {
-    lassign $place name size cx strapX plateX top bottom
-    set plateBottom [expr {$capBottom + 3.0}]
+    lassign $place name size cx strapX plateX top bottom rise
+    set plateBottom [expr {$capBottom + 3.0 + $rise}]
     set cy [snap [expr {$plateBottom + $size / 2.0 + 0.6}]]
     box values [snap [expr {$cx - $size / 2.0 - 0.6}]] [snap $plateBottom] [snap [expr {$cx - $size / 2.0 - 0.6}]] [snap $plateBottom]
     magic::gencell sg13g2::cap_cmim $name w $size l $size
@@ -457,10 +491,19 @@ foreach place $capPlaces {
     rect via5 [expr {$strapX - 0.31}] [expr {$islandY - 0.31}] [expr {$strapX + 0.31}] [expr {$islandY + 0.31}]
     rect m6 [expr {$strapX - 0.9}] [expr {$islandY - 0.65}] [expr {$strapX + 0.9}] [expr {$cy - $size / 2.0 + 1.0}]
     via 4 $strapX [expr {$islandY - 1.1}]
-    via 4 $plateX [expr {$plateBottom + 0.3}]
     dict set capY $name,$top [snap [expr {$islandY - 1.1}]]
-    dict set capY $name,$bottom [snap [expr {$plateBottom + 0.3}]]
+    if {$plateX ne ""} {
+        via 4 $plateX [expr {$plateBottom + 0.3}]
+        dict set capY $name,$bottom [snap [expr {$plateBottom + 0.3}]]
+    } else {
+        set decouplingTop [expr {$plateBottom + $size + 1.2}]
+    }
 }
+
+# Tie the decoupling capacitor's bottom plate up into the top ring
+set ringY [expr {$cellHeight - $ringWidth / 2.0}]
+rect m5 [expr {$axis - 1.0}] [expr {$decouplingTop - 0.1}] [expr {$axis + 1.0}] [expr {$ringY + 0.2}]
+stack $axis $ringY 1 5
 
 # Draw the stubs from the device terminals to their tracks
 foreach terminal $terminals {

@@ -4,7 +4,7 @@
 // d_cosim lists the bits of a vector MSB first.
 module nowel_tally_cosim (
     input  logic [11:0] pins_in,
-    output logic [35:0] pins_out
+    output logic [36:0] pins_out
 );
 
     nowel_tally_logic logic_core (
@@ -19,7 +19,8 @@ module nowel_tally_cosim (
         .DATA      (pins_out[32:8]),
         .DATA_MODE (pins_out[33]),
         .VALID     (pins_out[34]),
-        .BUSY      (pins_out[35])
+        .BUSY      (pins_out[35]),
+        .CM_RST    (pins_out[36])
     );
 
 endmodule

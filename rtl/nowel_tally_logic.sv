@@ -9,6 +9,7 @@ module nowel_tally_logic (
     input  logic [6:0]  THERM,
     output logic [6:0]  DAC_SEL,
     output logic        INT_RST,
+    output logic        CM_RST,
     output logic [24:0] DATA,
     output logic        DATA_MODE,
     output logic        VALID,
@@ -21,6 +22,10 @@ module nowel_tally_logic (
     logic       finishing;
     logic       mode_result;
     logic [2:0] count;
+
+    // Hold the integrators' common-mode control at its replica level while the
+    // logic is in reset, which is how the converter powers up.
+    assign CM_RST = !rst_n_sync;
 
     sequencer sequencer (
         .clk         (CLK),

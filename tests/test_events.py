@@ -185,3 +185,15 @@ def test_disagreements_fail_without_records(tmp_path):
     (tmp_path / "therm.txt").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         convert.code_disagreements(tmp_path)
+
+
+def test_select_latches_follow_the_netlist():
+    convert = load_convert()
+    schematic = ".subckt int1 a b\nxswitches a b int1_switches\n.ends\n.subckt int1_switches a b\n.ends\n"
+    assert convert.select_latches(schematic)[0] == "xmod.xint1.xswitches.hold0"
+    extracted = ".subckt int1 a b\nX2 xswitches_hold0 p1b xswitches_lat0 vssa sg13_hv_nmos\n.ends\n"
+    assert convert.select_latches(extracted)[6] == "xmod.xint1.xswitches_hold6"
+    with pytest.raises(MeasureError):
+        convert.select_latches(".subckt int1 a b\n.ends\n")
+    with pytest.raises(MeasureError):
+        convert.select_latches(".subckt int2 a b\n.ends\n")
