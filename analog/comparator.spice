@@ -41,6 +41,9 @@ xmrstsx sax strobe vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1
 xmrstsy say strobe vdda vdda sg13_hv_pmos w=0.5u l=0.4u ng=1
 xcwlx latchx vss cparasitic c=2f
 xcwly latchy vss cparasitic c=2f
+xcwsx sax vss cparasitic c=2f
+xcwsy say vss cparasitic c=2f
+xcwst satail vss cparasitic c=2f
 
 * hold the decision at vddd
 * The latch output that falls to ground pulls its side of the keeper up to

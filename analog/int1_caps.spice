@@ -29,9 +29,4 @@ xun6 topn botn6 cap_cmim w=8.165u l=8.165u ; 66.7 um2 at 1.5 fF/um2, sigma 0.12 
 xcfp sump outn cap_cmim w=30.55u l=30.55u ; 933 um2, b1 = 0.7 pF / 1.4 pF = 0.5
 xcfn sumn outp cap_cmim w=30.55u l=30.55u
 
-* wiring
-xwsp sump vssa cparasitic c=10f
-xwsn sumn vssa cparasitic c=10f
-xwop outp vssa cparasitic c=15f
-xwon outn vssa cparasitic c=15f
 .ends int1_caps

@@ -30,12 +30,12 @@ xbvn botn p2d vcm vssa sg13_hv_nmos w=2u l=0.45u
 xbvnp botn p2db vcm vdda sg13_hv_pmos w=4u l=0.4u
 
 * integrator reset across Cf2
-xinv_rst rstb rst vssa vssa sg13_hv_nmos w=0.5u l=0.45u ; minimum inverter
-xinv_rstp rstb rst vdda vdda sg13_hv_pmos w=1u l=0.4u
-xrsp sump rst outn vssa sg13_hv_nmos w=1u l=0.45u ; held for two cycles, speed is no concern
-xrspp sump rstb outn vdda sg13_hv_pmos w=2u l=0.4u
-xrsn sumn rst outp vssa sg13_hv_nmos w=1u l=0.45u
-xrsnp sumn rstb outp vdda sg13_hv_pmos w=2u l=0.4u
+xinv_rst rstb rst vssa vssa sg13_hv_nmos w=1u l=0.45u ; drives the wider reset pmos
+xinv_rstp rstb rst vdda vdda sg13_hv_pmos w=2u l=0.4u
+xrsp sump rst outn vssa sg13_hv_nmos w=4u l=0.45u ; its resistance is a pole of the loop in reset
+xrspp sump rstb outn vdda sg13_hv_pmos w=8u l=0.4u ; 1 um wide gave 54 deg at ff, 85 C, VDDA 3.0 V
+xrsn sumn rst outp vssa sg13_hv_nmos w=4u l=0.45u
+xrsnp sumn rstb outp vdda sg13_hv_pmos w=8u l=0.4u
 
 * wiring
 xwtp topp vssa cparasitic c=5f

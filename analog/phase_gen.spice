@@ -83,6 +83,9 @@ xm45 pa pab vdda vdda sg13_hv_pmos w=2.5u l=0.4u
 
 * Wire loads
 xcw1 clk_b vssa cparasitic c=3f
+xcw21 stack1 vssa cparasitic c=1f
+xcw22 stack2 vssa cparasitic c=1f
+xcw23 stack_a vssa cparasitic c=1f
 xcw2 core1b vssa cparasitic c=3f
 xcw3 core2b vssa cparasitic c=3f
 xcw4 fb1 vssa cparasitic c=2f

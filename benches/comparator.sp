@@ -1,4 +1,4 @@
-Comparator decision time and supply current
+Comparator decision time, offset and supply current
 .include ../analog/comparator.spice
 
 * The standard cells are found on the sourcepath that the PDK's .spiceinit sets.
@@ -24,8 +24,9 @@ vstrobe strobesrc 0 pulse(0 {vdd} {first} 200p 200p {period/2-200p} {period})
 rstrobe strobesrc strobe 100
 
 * Alternate the overdrive sign every cycle, changing it while the strobe is low.
-vinp inpsrc 0 pulse({refhigh+overdrive/2} {refhigh-overdrive/2} {first+period/2+10n} 1n 1n {period-1n} {2*period})
+vinp inpbase 0 pulse({refhigh+overdrive/2} {refhigh-overdrive/2} {first+period/2+10n} 1n 1n {period-1n} {2*period})
 vinn innsrc 0 pulse({reflow-overdrive/2} {reflow+overdrive/2} {first+period/2+10n} 1n 1n {period-1n} {2*period})
+vdiff inpsrc inpbase dc 0
 rinp inpsrc inp 10k
 rinn innsrc inn 10k
 cinp inp 0 700f
@@ -49,10 +50,30 @@ cload logicin 0 2f
 .csparam vdddctl={vddd}
 .csparam periodctl={period}
 .csparam firstctl={first}
+.csparam overdrivectl={overdrive}
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
+
+* Find the input where the preamplifier balances, with the latch held in reset
+* The latch's own offset, divided by the preamplifier gain of about 3.6, is not in this figure.
+let offset = 1
+dc vdiff -30m 30m 0.25m
+meas dc offset when v(xdut.xpre)=v(xdut.ypre)
+if offset > 0.029 or offset < -0.029
+  echo "error: the preamplifier does not balance within 30 mV"
+  quit 1
+end
+let shift = offset + overdrivectl
+let offset_mv = shift*1e3
+set offset_text = "$&offset_mv"
+
+* Centre the overdrive on the balance point
+* A mismatch sample offsets the comparator by more than the 1 mV overdrive, so the
+* transient applies the measured offset to keep the decisions alternating.
+alter @vdiff[dc] = shift
+destroy dc1
 save v(strobe) v(out) i(vdda)
 tran 20p 986n
 
@@ -91,13 +112,20 @@ let tstart = firstctl + 2*periodctl
 let tstop = firstctl + 6*periodctl
 let qdda = 0
 meas tran qdda integ i(vdda) from=$&tstart to=$&tstop
-if failures > 0 or qdda = 0
-  echo "error: $&failures cycles without a decision"
+if qdda = 0
+  echo "error: the supply charge was not measured"
   quit 1
 end
 let current = -qdda/(tstop - tstart)*1e6
-echo "decision_ns = $&worst"
+echo "offset_mv = $offset_text"
 echo "current_ua = $&current"
+
+* Leave the decision time out when a cycle did not decide, so its row fails
+if failures > 0
+  echo "comparator: $&failures cycles without a decision, no decision time"
+else
+  echo "decision_ns = $&worst"
+end
 quit 0
 .endc
 .end
