@@ -65,6 +65,12 @@ def input_source(inputs, cycles, vcm, sign):
 
 
 SPICE_OPTIONS = "method=trap reltol=1e-3 xtrtol=3 klu"
+MAX_STEP_NS = 2.0
+# A transient that stops is run again under settings that are no looser: Gear
+# with half the largest step, then XSPICE's own trtol of 1. The stops come
+# from a NaN that the PSP model returns on one Newton iterate, after which
+# every shorter step starts from the NaN (see doc/design_notes.rst).
+RETRY_SETTINGS = [("method=gear reltol=1e-3 xtrtol=3 klu", 1.0), ("method=trap reltol=1e-3 klu", 1.0)]
 
 
 def select_latches(netlist_text):
@@ -82,7 +88,8 @@ def select_latches(netlist_text):
     raise measure.MeasureError("int1's latched selects are in neither the schematic nor an extraction")
 
 
-def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS):
+def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS,
+              max_step_ns=MAX_STEP_NS):
     stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
     parents = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in PARENTS)
     rst_rise = edge_ns(RESET_RELEASE_EDGE) + PERIOD_NS / 2
@@ -161,7 +168,7 @@ abridge_sel [{holds} xmod.p2 xmod.p2d] [{select_d} phase2 phase2d] to_digital_hv
 set num_threads=1
 option {options}
 save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
-{integrator}tran 2n {stop_ns:.3f}n 0 2n uic
+{integrator}tran 2n {stop_ns:.3f}n 0 {max_step_ns}n uic
 {hold_write}eprint valid busy int_rst {data} > data.txt
 eprint {select_d} phase2 phase2d > select.txt
 eprint sample_d {therm_d} > therm.txt
@@ -311,6 +318,7 @@ def main():
     parser.add_argument("--mode", choices=CYCLES, default="fast")
     parser.add_argument("--figures", choices=["convert", "offset", "code"], default="convert")
     parser.add_argument("--options", default=SPICE_OPTIONS, help="ngspice options")
+    parser.add_argument("--max-step", type=float, default=MAX_STEP_NS, help="largest time step in ns")
     parser.add_argument("--one-transient", action="store_true", help="convert every input in one transient")
     parser.add_argument("--hold", type=int, metavar="CODE", help="drive the logic with a constant code")
     parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
@@ -364,22 +372,38 @@ def main():
         runs.append((folder, group, stop_ns))
 
     wall = time.time()
-    started = []
-    for folder, group, stop_ns in runs:
-        deck = folder / "convert.sp"
-        deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, args.options))
-        log = open(folder / "convert.log", "w")
-        started.append((folder, log, subprocess.Popen(
-            ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
+    pending = list(runs)
     failed = []
-    for folder, log, process in started:
-        process.wait()
-        log.close()
-        text = (folder / "convert.log").read_text()
-        if process.returncode != 0 or "simulation(s) aborted" in text:
+    retried = 0
+    for attempt, (options, max_step) in enumerate([(args.options, args.max_step)] + RETRY_SETTINGS):
+        started = []
+        for folder, group, stop_ns in pending:
+            deck = folder / "convert.sp"
+            deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, options,
+                                      max_step))
+            log = open(folder / "convert.log", "w")
+            started.append((folder, group, stop_ns, log, subprocess.Popen(
+                ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
+        pending = []
+        for folder, group, stop_ns, log, process in started:
+            process.wait()
+            log.close()
+            text = (folder / "convert.log").read_text()
+            if process.returncode == 0 and "simulation(s) aborted" not in text:
+                continue
             stop = re.search(r"Timestep too small.*", text)
-            reason = stop.group(0) if stop else f"exit {process.returncode}"
-            failed.append(f"{folder / 'convert.log'} ({reason})")
+            if stop is None:
+                failed.append(f"{folder / 'convert.log'} (exit {process.returncode})")
+                continue
+            print(f"convert: {folder.name} stopped under {options}, max step {max_step} ns: {stop.group(0)}",
+                  file=sys.stderr)
+            kept = folder / f"convert.stopped{attempt}.log"
+            (folder / "convert.log").rename(kept)
+            pending.append((folder, group, stop_ns))
+        if not pending:
+            break
+        retried += len(pending)
+    failed += [f"{folder} (a timestep too small under every setting)" for folder, _, _ in pending]
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
@@ -421,6 +445,7 @@ def main():
             print(f"power_mw = {sum(powers) / len(powers):.4f}")
             print(f"select_edges = {edges}")
             print(f"disagreements = {differing}")
+        print(f"retried_transients = {retried}")
         print(f"cpu_s = {cpu:.1f}")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
         sys.exit(f"convert: {error}")

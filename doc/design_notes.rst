@@ -89,11 +89,35 @@ d_cosim output delay
    ns, and the 5 ns case is kept here as an open question.
 
 Transients that stop
-   Even with trapezoidal integration and xtrtol 3, about one transient in six
-   stopped with a timestep too small near a phase edge (two of twelve in the
-   four-corner run, the same two with the session and the stock builds). A stopped transient is run again with Gear and xtrtol
-   3, then Gear with the default trtol, then trapezoidal with the default
-   trtol. The stopped logs are kept as ``convert.stoppedN.log``.
+   Converter transients stopped with "timestep too small; cause unrecorded",
+   mostly at ff_cold, on the strobe and pa edges. Four causes were found in
+   the circuit and mended: the bias kick node, the phase generator's enable
+   feedback, the common mode in the integrators' reset, and the adder plates
+   driven below ground at start-up (see their own entries). The stops that
+   remain have a cause outside the circuit. ``set ngdebug`` reports
+   "non-convergence, node vrefp is nan", and a run with floating-point
+   exceptions trapped (``feenableexcept(FE_INVALID)`` preloaded into
+   ngspice under gdb) stops in the PSP 103 OSDI model's ``eval`` on the log of
+   a negative number (-7.79), within 10 ns of the stop. One Newton iterate
+   drives a device outside the region where the model is defined, the
+   solution becomes NaN, and every shorter step then starts from the NaN, so
+   the step falls to 2.5e-21 s. Which instance does it was not found. Any
+   change to the step sequence moves the stop: KLU, a 1 ns largest step,
+   ideal resistors in place of rppd in any one block, and wire loads on the
+   comparators' latch nodes each cleared one stop and left others, and
+   tightening trtol to 1 or halving the largest step did not clear them all.
+   A stopped transient is therefore run again with Gear and a 1 ns largest
+   step, then with XSPICE's own trtol of 1, neither looser than the first
+   setting, and the convert bench prints ``retried_transients``.
+
+Adder plates below ground at start-up
+   With CLK running during the 100 ns supply ramp, the first integrator's
+   outputs were still at 0 V when the first strobes came. The comparators'
+   kickback then pulled both adder sums down by 0.5 V, and with them the
+   floating integrator plates, to -0.52 V at ff_cold, which stopped the
+   transient at 185 ns. The convert bench now starts CLK 0.4 us after the
+   ramp. The kickback itself, 0.5 V of common mode on yp and yn at ff_cold,
+   cancels in the decision and was left as it is.
 
 Offset over budget
    The 20-sample offset run gave a sigma of 4.3 mV on the 17 samples that
