@@ -12,7 +12,7 @@ SHIM := /usr/local/share/ngspice/scripts/src
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ota cmfb int1_switches int1_caps int1
 
-.PHONY: all setup cosim lint convert bench offset mc sweep dac_hold cosim_loss layout test signoff clean
+.PHONY: all setup cosim lint convert bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
 
 all: cosim
 
@@ -66,10 +66,14 @@ cosim_loss:
 # drawn cells under build/gds, never committed
 layout: $(addprefix build/gds/,$(addsuffix .gds,$(DRAWN)))
 build/gds/int1.gds: layout/int1.tcl $(addprefix build/gds/,$(addsuffix .gds,ota cmfb int1_switches int1_caps))
-build/gds/%.gds: layout/%.tcl
+build/gds/%.gds: layout/%.tcl layout/common.tcl
 	mkdir -p build/gds build/layout
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || (tail -20 build/layout/$*.log; exit 1)
 	test -f $@
+
+# the committed plot of int1, made from the drawn cell
+plot: build/gds/int1.gds
+	$${PYTHON_EXE:-python3} layout/plot.py build/gds/int1.gds doc/int1.png
 
 test: setup $(COSIM)
 	$(PYTHON) -m pytest -v tests

@@ -1,6 +1,7 @@
 # First integrator assembly
 
 set root [pwd]
+source $root/layout/common.tcl
 set netlist analog/int1.spice
 drc off
 
@@ -12,16 +13,6 @@ proc fail {message} {
 
 # Remove the last run's views, so that a failed run leaves none behind
 file delete -force $root/build/gds/int1.gds $root/build/layout/int1.mag
-
-# Geometry helpers in microns on the 5 nm grid
-proc snap {value} {
-    return [expr {round($value * 200.0) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [snap $x1] [snap $y1] [snap $x2] [snap $y2]
-    paint $layer
-}
 
 # Read a subcircuit's ports and its subcircuit instances
 proc readSubcircuit {path name} {
