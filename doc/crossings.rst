@@ -70,16 +70,23 @@ Write the deck's title line, then ``text``, then the rest of the deck with its
 bench's post script, if it has one, from the project root with the same
 environment.
 
-Every circuit was taken as committed in 3155489. The level_up bench is new,
-and the comparator bench gained its offset figure.
+These runs were made before the first OTA was resized for offset, before the
+phase generator's enable nodes got their capacitors and the comparators'
+latch nodes their wire loads, and before the second integrator's reset
+switches were widened. They were not rerun after those changes. The two cases
+kept as rows of the sign-off configuration (the level shifter at ss_cold_hv
+and the second OTA at ff_hot_lv) are measured again in every CI run. With the
+wider reset switches the second OTA has 57.0 degrees at ff_hot_lv
+(``signoff sim signoff/nowel_tally.toml ota2_loop --corner ff_cold --at
+temp=85 --at vdd=3.0``).
 
 Results
 -------
 
 Every figure comes from the schematic. A limit marked "spec" is a row of the
 specification, "budget" is a block budget of the architecture, and
-"proposed" is a limit proposed for a row of the project's configuration
-(see Proposed rows below). Current budgets hold at typical, so a figure above
+"row" is a limit of a row of the project's configuration
+(see Rows below). Current budgets hold at typical, so a figure above
 one at a crossing is noted but is not a miss.
 
 .. list-table::
@@ -108,7 +115,7 @@ one at a crossing is noted but is not a miss.
      - 38.1
    * - phase_gen
      - nonoverlap_ns
-     - about 3 (budget), at least 1.0 (proposed)
+     - about 3 (budget), at least 1.0 (row)
      - 1.59
      - 2.36
      - 1.85
@@ -129,21 +136,21 @@ one at a crossing is noted but is not a miss.
      - 37.6
    * - level_up
      - rise_ns
-     - at most 2.5 (proposed)
+     - at most 2.5 (row)
      - 0.483
      - 0.322
      - 0.425
      - 0.180
    * - level_up
      - fall_ns
-     - at most 2.5 (proposed)
+     - at most 2.5 (row)
      - 2.11
      - 1.29
      - 1.63
      - 0.710
    * - level_up
      - rails_ok
-     - 1 (proposed)
+     - 1 (row)
      - 1
      - 1
      - 1
@@ -164,14 +171,14 @@ one at a crossing is noted but is not a miss.
      - 11.9
    * - quantizer
      - code_errors
-     - 0 (proposed)
+     - 0 (row)
      - 0
      - 0
      - 0
      - 0
    * - quantizer
      - threshold_scale
-     - 0.9 to 1.1 (proposed)
+     - 0.9 to 1.1 (row)
      - 0.959
      - 1.044
      - 1.041
@@ -223,7 +230,7 @@ At the sign-off corners the same benches give a non-overlap of 1.32 ns
 (ff_cold) to 2.81 ns (ss_hot), a threshold scale of 0.967 (ss_hot) to 1.043
 (ff_cold) and a level shifter fall delay of 0.687 ns (ff_cold) to 1.95 ns
 (ss_hot). The comparator's offset figure is 0 within 0.001 mV at every
-corner, because these runs draw no mismatch. With the proposed offset row,
+corner, because these runs draw no mismatch. With the offset row,
 ``signoff sim`` ran 20 mismatch samples at tt, whose offset figures have a
 standard deviation of 2.90 mV and a mean of 0.00 mV.
 
@@ -250,7 +257,7 @@ Non-overlap below the architecture's 3 ns
    the other phase's rise, at every corner and crossing. The design notes set
    this gap on purpose (1.3 ns at ff_cold, 1.9 ns at tt), while the
    architecture still speaks of about 3 ns. A 10 to 90 % edge is 0.4 to
-   0.8 ns, so 1.0 ns is proposed as the row's limit. Either the architecture
+   0.8 ns, so 1.0 ns is the row's limit. Either the architecture
    text or the phase generator must change so that the two agree.
 
 Ladder and bias currents with bcs passives
@@ -264,8 +271,8 @@ level_up bench start
    node). The bench now ramps both supplies from zero in 5 ns and starts with
    ``uic``, as the phase_gen bench does.
 
-Proposed rows
--------------
+Rows
+----
 
 The level shifter carries the clock to the phase generator and the DAC
 selects to the select latches. The selects leave the logic within 15 ns of

@@ -51,7 +51,8 @@ Operating point of the whole converter
    Gmin and source stepping fail on the latches and on the floating plates of
    the switched capacitors, and the transient operating point then fails too.
    The convert bench starts from zero with ``uic`` and ramps the supplies and
-   references over 100 ns, and the conversions start 13 clock cycles later.
+   references over 100 ns. CLK starts at 0.5 us, RST_N is released 3.5
+   cycles later, and the conversion starts at the eighth clock rise.
 
 Run time
    ngspice holds its internal step below the print step when no maximum step
@@ -69,15 +70,14 @@ Run time
    trapezoidal integration and ``xtrtol=3`` the same decks ran through, so the
    convert bench uses that.
 
-Stock ngspice
-   CI runs the stock ngspice build, which took 3.2 times as long as the
-   session build on 2.8 us of the converter (201 s against 63 s) and 6.8
-   times as long on the settle deck. The convert bench at tt took 3,292 s of
-   CPU in a run of ``.ci/run`` against 932 s in the session. Three conversions in one transient
-   would take over an hour a corner in CI, so the convert bench runs each
-   input in its own transient, side by side, and each transient holds one
-   conversion after the start-up. ``--one-transient`` keeps the back-to-back
-   run for hand use.
+Side-by-side transients
+   One fast conversion with its start-up takes 8 to 10 CPU minutes on the
+   installed ngspice (``cpu_s`` of the convert bench), and a transient holding
+   three conversions would take over half an hour a corner. The convert bench
+   runs each input in its own transient, side by side, and each transient
+   holds one conversion after the start-up. ``--one-transient`` keeps the
+   back-to-back run for hand use. Earlier figures of a faster ngspice build
+   were dropped, because no clean machine has that build.
 
 d_cosim output delay
    d_cosim cannot undo a time step, and it cuts a step back when an output
@@ -85,8 +85,10 @@ d_cosim output delay
    happening. The 0 V conversion at tt then read 21 mV high: its code
    sequence held the 4, 2, 5, 3 limit cycle but for one burst of 5, 5, 5, 1
    in the eighth cycle. With a 0.1 ns delay the same conversion gave exactly
-   the ideal code. The cause of the burst was not found. The bench uses 0.1
-   ns, and the 5 ns case is kept here as an open question.
+   the ideal code. The burst fits the loss described under "Applied code
+   against counted code": with a 5 ns delay, two comparator edges fall within
+   the delay far more often. Since the selects change at the sample edge
+   only, the delay no longer matters to the code, and the bench keeps 0.1 ns.
 
 Transients that stop
    Converter transients stopped with "timestep too small; cause unrecorded",
@@ -120,11 +122,58 @@ Adder plates below ground at start-up
    cancels in the decision and was left as it is.
 
 Offset over budget
-   The 20-sample offset run gave a sigma of 4.3 mV on the 17 samples that
-   gave a figure, against the 2 mV of the plan, so abs(mean) + 3 sigma is
-   14.3 mV against the 12 mV limit. The input pair alone accounts for about
-   1.2 mV, so the folding sinks and the output stage are the next suspects.
-   This is left for the mismatch work.
+   The first cut's whole-converter run gave an offset sigma of 4.3 mV on 17
+   samples, against the 2 mV of the plan. Each device group's share of the
+   first integrator's offset was then simulated: a DC source at the group's
+   Pelgrom sigma in series with one gate, and separately each device 3 nm
+   longer (the kit's length sigma), added in quadrature, a pair counting
+   sqrt(2) of one device. The groups add up to the Monte Carlo sigma of the
+   offset bench (2.62 against 2.52 mV before, 1.46 against 1.44 mV after).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Group
+        - Before
+        - After the resize
+      * - Input pair
+        - 1.76 mV (45 %)
+        - 1.09 mV (56 %)
+      * - Folding sinks
+        - 1.63 mV (39 %)
+        - 0.82 mV (31 %)
+      * - PMOS sources
+        - 0.95 mV (13 %)
+        - 0.46 mV (10 %)
+      * - Common-mode injectors
+        - 0.41 mV (2.4 %)
+        - 0.20 mV (1.9 %)
+      * - NMOS cascodes
+        - 0.11 mV
+        - 0.06 mV
+      * - Top-plate switches
+        - 0.08 mV
+        - 0.08 mV
+      * - PMOS cascodes
+        - 0.03 mV
+        - not rerun
+      * - Class-AB and output devices
+        - below 0.01 mV
+        - not rerun
+
+   The sinks became 144/4 um, the PMOS bias family 2 um long, the injectors
+   20/2 um, and the input pair 75/0.9 um, because its 3 nm length spread
+   moved the offset as much as its threshold mismatch (0.88 mV a device at
+   0.6 um). Every W/L and current stayed. The offset bench (first integrator
+   alone, 20 samples at tt, schematic) went from a mean of -0.47 mV and a
+   sigma of 2.52 mV (abs(mean) + 3 sigma 8.05 mV) to -0.20 mV and 1.53 mV
+   (4.78 mV). The whole-converter run of ``make mc`` is in
+   ``doc/recorded_runs.rst``.
+
+Offset bench operating point
+   In one mismatch sample the first integrator's operating point failed with
+   the reset closed. The offset deck gives ``.nodeset`` guesses, never
+   initial conditions.
 
 Bias start-up record under signoff
    The bias_startup deck wrote its record to ``$SIGNOFF_DIR``, which the
@@ -205,6 +254,27 @@ vbcm disturbed by the refresh caps
    common mode left on them. During start-up at ff_cold this pulled the
    replica diode's node to -0.7 V. A 0.5 pF cap (0.25 pF in cmfb2) now holds
    vbcm.
+
+Drawn OTA phase margin
+   The first drawing cost 15 degrees at tt (61.5 to 46.7) through long
+   interleaved tracks on the folding and class-AB nodes. The non-critical
+   pairs were split, the tracks spaced, the fingers made fewer and taller,
+   the pair placed beside the sinks, and Rz raised from 3.9 to 4.7 kohm,
+   which gives 60.0 degrees at tt with the extracted OTA (ota_loop, worst
+   case reset in phi2).
+
+Drawn OTA's loop below 10 kHz
+   The extracted loops in phi1 and phi2 rise in phase below 10 kHz, so the
+   post script reads their crossing as 441 degrees (81 + 360). It goes away
+   without the output-node wiring, which is not mirrored (outn to yb 10.6 fF
+   against outp to ya 1 fF). The worst margin, set by the reset loop, is not
+   affected. The wiring was left as it is.
+
+Second OTA at ff, 85 C, VDDA 3.0 V
+   At this crossing the second OTA's reset loop in phi2 had 54.1 degrees,
+   because its minimum reset switch across Cf2 is most resistive there while
+   the OTA is fastest. Reset switches four times wider give 57.0 degrees, and
+   a row of the project's configuration keeps the case.
 
 Switch kick in the settling window
    The final value was first read at the 90 % point of the phi2 fall, after
@@ -320,3 +390,53 @@ Level shifter fall delay
    The fall delay reached 3.8 ns at ss, -40 C, VDDA 3.6 V and VDDD 1.08 V
    because the input device fights a fully-on PMOS. Input devices widened to
    5 um give 2.2 ns.
+
+Layout
+------
+
+Magic batch scripts exit 0 after a Tcl error
+   A failed script still returned 0, so make took a stale GDS for a new one.
+   Each layout script now deletes its outputs first and exits 1 on each of
+   its own checks.
+
+GDS without its top cell
+   ``save PATH`` renames the cell to the path before the GDS is written, so
+   signoff found no cell of the right name. Every script writes its GDS
+   before it saves the .mag.
+
+Copies of a generated device
+   Magic refuses to place a cell on an exact copy of itself, and
+   ``cellname list self`` returns the last generated child. Each device is
+   generated away from the cell and moved into place, and the edit cell's
+   name is kept in a variable.
+
+Minimum metal area and notches
+   Lone via stacks with 0.3 um pads broke M2.d and M3.d, and 0.3 um pads on
+   0.24 um tracks left 30 nm notches (M3.b). Stacks use 0.4 um pads, and
+   tracks are as wide as their pads.
+
+Latch-up spacing
+   Diffusions more than 20 um from a tap broke LU.a and LU.b in int1_switches
+   and ota. Extra ptap and ntap bands and an n-tap ring around the PMOS row
+   fixed both.
+
+Bounding boxes off the origin
+   Magic grows the implants 30 nm past a ring, so pins no longer touched the
+   cell edge. Ring diffusions are drawn inside the edge.
+
+rppd without EXTBlock
+   Magic writes rppd without the 111/0 marker, so LVS saw no resistor. The
+   ota script adds each resistor's marker to the GDS with KLayout's Python
+   module, and int1 reads each child from its own GDS (``gds readonly``)
+   so the marker survives the assembly.
+
+Unit caps coupled to the other side's lines
+   A bottom line coupled 0.17 fF to the next column's top line when that
+   unit belonged to the other side. A vssa Metal4 line between columns and
+   top buses across every column cut the spread between indices from 0.49 to
+   0.16 fF.
+
+Summing-node wiring in int1
+   At 0.8 um track pitch the 250 um sump track picked up 20 fF from vcm
+   alone. Gaps of 1.5 um around the summing and top-plate tracks cut the
+   routing's share on sump from 39.5 to 21.5 fF.

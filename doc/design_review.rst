@@ -79,8 +79,8 @@ listed here with its fix and with the test or run that now covers it.
        abs(mean) + 3 sigma exceeds 12 mV for about one seed set in 50 to 100.
      - moderate
      - Budget the offset sigma at 2 mV or less.
-     - offset row (20 samples), run by ``make offset`` outside CI. The first
-       cut measured a sigma of 4.3 mV on 17 samples, so this case is open.
+     - offset row (20 samples of the first integrator at tt, in CI) and
+       ``make mc`` (20 whole-converter samples, ``doc/recorded_runs.rst``).
    * - 8
      - START and MODE were not synchronised and DATA carried no mode, so a
        result could be decoded with the wrong weights.

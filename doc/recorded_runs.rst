@@ -1,109 +1,58 @@
 Recorded runs
 =============
 
-These figures come from schematic simulations made outside CI with the
-session build of ngspice 45. They are kept here because CI either does not
-run these benches or runs them with the stock build, whose figures are in the
-CI log. Each table names the command that made it.
+These are runs that CI does not make, or makes in a shorter form. Each section
+names the command that made its figures and says whether they come from the
+schematic or the extracted layout. Every CPU time is that of the installed
+ngspice 45 on this project's machine, and times that are compared were
+measured side by side in one run.
 
-Whole converter
----------------
+CI_RUN
 
-``signoff run signoff/nowel_tally.toml`` (tt and ff_cold) and
-``signoff sim signoff/nowel_tally.toml convert --corner ss_cold`` and
-``--corner ss_hot``. Fast conversions of -0.8, 0 and +0.8 V, one transient a
-input.
+Convert CPU time, old and new
+-----------------------------
 
-.. list-table::
-   :header-rows: 1
+TIMING
 
-   * - Corner
-     - Code at -0.8 V
-     - Code at 0 V
-     - Code at +0.8 V
-     - code_error_pct
-     - residual_pct
-     - power_mw
-     - select_edges
-     - CPU of the three transients
-   * - tt
-     - 31,767
-     - 160,160
-     - 288,555
-     - 0.08335
-     - 0.00021
-     - 2.3476
-     - 0
-     - 932 s
-   * - ss_cold
-     - 31,808
-     - 160,164
-     - 288,512
-     - 0.06993
-     - 0.00083
-     - 1.5954
-     - 0
-     - 685 s
-   * - ss_hot
-     - 31,834
-     - 160,160
-     - 288,447
-     - 0.06181
-     - 0.00406
-     - 2.0688
-     - 0
-     - 680 s
-   * - ff_cold
-     - 31,642
-     - 160,146
-     - 288,627
-     - 0.12175
-     - 0.00239
-     - 2.6998
-     - 0
-     - 872 s
+Offset of the first integrator
+------------------------------
 
-At ss_cold one transient and at ss_hot another stopped with a timestep too
-small under trapezoidal integration and ran through on the first fallback
-(Gear, xtrtol 3). The code error is mostly a gain error of about 0.2 %, the
-same sign at both ends.
-
-Offset, 20 mismatch samples
----------------------------
-
-The offset bench ran 20 times at tt within the ``signoff run`` above, before
-the convert bench retried stopped transients. Samples 1, 3 and 4 stopped with
-a timestep too small and gave no figure. Samples 8, 9, 16 and 17 ran on a
-fallback setting.
+The offset bench (``benches/offset.sp``) drives the first integrator alone at
+0 V with codes 4 and 3 alternating under DWA rotation, so that over each pair
+of cycles every unit is used once, and reads the drift of x1 over 14 cycles,
+referred to the input. 20 mismatch samples at tt, schematic, with the
+signoff configuration's seeds:
 
 .. list-table::
    :header-rows: 1
 
-   * - Samples with a figure
+   * - OTA
      - Mean
      - Sigma
      - abs(mean) + 3 sigma
-     - Limit
-   * - 17 of 20
-     - 1.27 mV
-     - 4.34 mV
-     - 14.3 mV
-     - 12 mV
+   * - First cut
+     - -0.47 mV
+     - 2.52 mV
+     - 8.05 mV
+   * - Resized for offset
+     - -0.20 mV
+     - 1.53 mV
+     - 4.78 mV
 
-The row is not met. The largest samples are 11.78 mV (sample 8, on the Gear
-fallback) and 7.42 mV (sample 10). The budget of the plan is a sigma of 2 mV,
-so the first cut's offset is about twice its budget. ``make offset`` runs the
-20 samples again.
+The group shares behind the resize are in ``doc/design_notes.rst``. A sample
+takes 25 s of CPU at tt. The offset row in CI runs the same bench on the
+extracted int1.
 
 DAC select hold
 ---------------
 
-``make dac_hold``: the logic is driven with a constant code of 3, so the
-pointer moves three units every cycle, and the input is set to the DAC level
-of that code (-1/7 V), so the ideal charge a cycle is zero. ``error_mv`` is the
-first integrator's drift a cycle over the 63 integration cycles, referred to
-the input. ``select_edges`` counts edges of the latched selects while phi2 or
-phi2d is high.
+``make dac_hold`` was run on the first cut, before the logic sampled the
+comparators at SAMPLE, and has not been run since. The logic was driven with a
+constant code of 3, so the pointer moved three units every cycle, and the input
+was set to that code's DAC level (-1/7 V). ``error_mv`` is the first
+integrator's drift a cycle over 63 cycles, referred to the input, and
+``select_edges`` counts edges of the latched selects while phi2 or phi2d is
+high.
 
 .. list-table::
    :header-rows: 1
@@ -118,58 +67,9 @@ phi2d is high.
      - -0.2771
      - 0
 
-The ff_cold run stopped twice with a timestep too small and ran through on
-Gear with the default trtol. The drift also holds the first integrator's own
-offset, which this bench does not separate from a charge leak.
+Block benches at the crossings
+------------------------------
 
-Settling at the slow corners
-----------------------------
-
-The settle bench of the first cut gave 31.59 ns at ss_cold and 30.21 ns at
-ss_hot (``signoff run`` above), against the 60 ns limit.
-
-Block benches
--------------
-
-These decks are not sign-off benches. They were run with
-``python3 scripts/ngrun.py`` while the blocks were designed.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Deck
-     - Figure
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_cold
-   * - comparator.sp
-     - decision_ns
-     - 2.498
-     - 4.071
-     - 4.161
-     - 1.632
-   * - comparator.sp
-     - current_ua
-     - 12.02
-     - 11.44
-     - 12.04
-     - 11.91
-   * - quantizer.sp
-     - code_errors
-     - 0
-     - 0
-     - not run
-     - not run
-   * - phase_gen.sp
-     - strobe_to_pa_ns
-     - 26.07
-     - 28.25
-     - 41.88
-     - 15.72
-   * - phase_gen.sp
-     - current_ua
-     - 31.16
-     - 27.34
-     - 27.72
-     - 34.65
+The block benches at the crossings of the specification's ranges are recorded
+in ``doc/crossings.rst``. The level shifter's case and the second OTA's case
+are rows of the sign-off configuration, so CI measures them in every run.

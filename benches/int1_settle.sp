@@ -1,0 +1,97 @@
+Drawn first integrator settling after a full DAC step
+.include ../analog/int1.spice
+.include ../analog/ota.spice
+.include ../analog/cmfb.spice
+.include ../analog/int1_switches.spice
+.include ../analog/int1_caps.spice
+
+* Clock period, and time zero placed 40 ns into phi1 of the first cycle
+.param tclk=162.76n tlead=40n edge=0.2n
+.param resets=3
+
+* Supplies and references through 50 ohm
+vdda vdda 0 {vdd}
+vrefps vrefps 0 2.0
+rrefp vrefps vrefp 50
+vrefns vrefns 0 1.0
+rrefn vrefns vrefn 50
+vcms vcms 0 1.5
+rcm vcms vcm 50
+vinps vinps 0 1.5
+rinp vinps vinp 50
+vinns vinns 0 1.5
+rinn vinns vinn 50
+
+* Bias current with the output resistance of a mirror
+iib vdda ib dc 5u
+rib vdda ib 20meg
+
+* Phases after the timing table, each cycle starting at a clock rise
+* phi1 from 3 ns to the clock fall at 81.4 ns, phi2 from 84 ns to the next rise,
+* each delayed phase falling 1 ns after its own phase, pa from 17 ns to the fall of phi1
+vp1 p1s 0 pulse({vdd} 0 {81.4n-tlead} {edge} {edge} {tclk-78.4n-2*edge} {tclk})
+rp1 p1s p1 50
+vp1b p1bs 0 pulse(0 {vdd} {81.4n-tlead} {edge} {edge} {tclk-78.4n-2*edge} {tclk})
+rp1b p1bs p1b 50
+vp1d p1ds 0 pulse({vdd} 0 {82.4n-tlead} {edge} {edge} {tclk-79.4n-2*edge} {tclk})
+rp1d p1ds p1d 50
+vp1db p1dbs 0 pulse(0 {vdd} {82.4n-tlead} {edge} {edge} {tclk-79.4n-2*edge} {tclk})
+rp1db p1dbs p1db 50
+vp2 p2s 0 pulse(0 {vdd} {84n-tlead} {edge} {edge} {tclk-84n-edge} {tclk})
+rp2 p2s p2 50
+vp2b p2bs 0 pulse({vdd} 0 {84n-tlead} {edge} {edge} {tclk-84n-edge} {tclk})
+rp2b p2bs p2b 50
+vp2d p2ds 0 pulse(0 {vdd} {84n-tlead} {edge} {edge} {tclk-83n-edge} {tclk})
+rp2d p2ds p2d 50
+vp2db p2dbs 0 pulse({vdd} 0 {84n-tlead} {edge} {edge} {tclk-83n-edge} {tclk})
+rp2db p2dbs p2db 50
+vpa pas 0 pulse({vdd} 0 {81.4n-tlead} {edge} {edge} {tclk-64.4n-2*edge} {tclk})
+rpa pas pa 50
+vpab pabs 0 pulse(0 {vdd} {81.4n-tlead} {edge} {edge} {tclk-64.4n-2*edge} {tclk})
+rpab pabs pab 50
+
+* Reset for the first cycles, released 1 ns after a clock rise
+vrst rsts 0 pwl(0 {vdd} {resets*tclk-tlead+1n} {vdd} {resets*tclk-tlead+1n+edge} 0)
+rrst rsts rst 50
+
+* Power-up tie of the CMFB, released after the first cycle as the logic does
+vcmrst cmrsts 0 pwl(0 {vdd} {tclk-tlead+1n} {vdd} {tclk-tlead+1n+edge} 0)
+rcmrst cmrsts cmrst 50
+
+* Code 7 in every cycle
+vsel sels 0 dc {vdd}
+rsel sels sel 50
+
+* First integrator
+xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst
++ p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
+
+* Load of the adder in phi2, as kit capacitors
+* The adder's 4 Ca plate tracks x1 in phi2 in series with the rest of the sum
+* node, about 200 fF a side. This deck holds drawn cells only; benches/settle.sp
+* keeps the real second-integrator and adder cells.
+xcl1p x1p 0 cap_cmim w=11.55u l=11.55u
+xcl1n x1n 0 cap_cmim w=11.55u l=11.55u
+
+* Start the operating point near the working bias
+.nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota.tail)=2.28
+.nodeset v(xint1.xota.pbias)={vdd-0.9} v(xint1.xota.pcasc)={vdd-1.3} v(xint1.xota.pcm)={vdd-0.89}
+.nodeset v(xint1.xota.abp)={vdd-1.95} v(xint1.xota.abp1)={vdd-0.77} v(xint1.xota.abn)=1.66 v(xint1.xota.abn1)=0.78
+.nodeset v(xint1.xota.nsink)=0.83 v(xint1.xota.ncasc)=1.28 v(xint1.xota.folda)=0.41 v(xint1.xota.foldb)=0.41
+.nodeset v(xint1.xota.ya)=0.77 v(xint1.xota.yb)=0.77 v(xint1.xota.xa)={vdd-0.77} v(xint1.xota.xb)={vdd-0.77}
+.nodeset v(xint1.xota.psa)={vdd-0.3} v(xint1.xota.psb)={vdd-0.3}
+
+.control
+set num_threads=1
+set wr_singlescale
+option method=gear reltol=1e-5
+save x1p x1n p2
+
+* Run the reset cycles, then one phi1 at 0 V and one phi2 with code 7
+tran 0.1n 612n
+echo "settle: transient done"
+
+let x1 = v(x1p) - v(x1n)
+wrdata settle.txt x1 v(p2)
+.endc
+.end

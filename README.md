@@ -10,7 +10,9 @@ calibration). Full scale is 2 V differential around VCM = 1.5 V.
 The analog core is hand-written SPICE on sg13_hv devices at VDDA = 3.3 V
 (3.0 to 3.6 V). The conversion control is synthesisable SystemVerilog for
 sg13g2_stdcell at VDDD = 1.2 V (1.08 to 1.32 V). The clock and the references
-(VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V) come from outside the IP.
+(VREFP 2.0 V, VREFN 1.0 V, VCM 1.5 V) come from outside the IP. The first
+integrator is drawn in Magic and simulated as extracted; the other blocks are
+simulated as schematics with estimated wire loads.
 
 ## Block diagram
 
@@ -22,22 +24,24 @@ sg13g2_stdcell at VDDD = 1.2 V (1.08 to 1.32 V). The clock and the references
             |          |                                                   v  v
             +----------|----------------------------------------------> adder (1:4:2)
                        |                                                     |
-                 level_up x9                                           7 comparators
+                 level_up x10                                          7 comparators
                        |                                                (ladder refs)
-   CLK --+-------------+---------------------------+                        | therm[6:0]
-         |             |                           |                        v
-     phase_gen     nowel_tally_logic: sequencer, DWA pointer and rotator, decimator
-                       |
-                 DATA[24:0], DATA_MODE, VALID, BUSY
+   CLK --+-------------+--------------------------+                         | therm[6:0]
+         |             |                          |                         v
+     phase_gen --pa--> level_down --SAMPLE--> nowel_tally_logic: sequencer, DWA, decimator
+                                                  |
+                                    DATA[24:0], DATA_MODE, VALID, BUSY
 ```
 
 The loop is a cascade of integrators with feed-forward, so both integrators
 carry only quantization error. The seven DAC units of each side also sample
-the input. The logic rotates the thermometer code by the DWA pointer and
-returns it to the DAC drivers in the same cycle, and it adds the ones of each
-code into three cascaded accumulators. A conversion is two reset cycles and
-N integration cycles, and the ideal code for an input v is
-(3.5 + 3.5 v / 1 V) N(N+1)(N+2)/6.
+the input. The logic samples the comparators at the rise of SAMPLE, which
+comes after every comparator has decided, and loads the rotated DAC selects
+and the code it counts from that one sample. The DAC therefore applies exactly
+the code that is counted, and the selects change at one edge a cycle. The
+three cascaded accumulators give, for an input v, the ideal code
+(3.5 + 3.5 v / 1 V) N(N+1)(N+2)/6 after a conversion of two reset cycles and
+N integration cycles.
 
 ## Pins
 
@@ -52,89 +56,107 @@ N integration cycles, and the ideal code for an input v is
 | DATA[24:0] | out | VDDD | last result, held |
 | DATA_MODE | out | VDDD | the mode of the result in DATA |
 | VALID | out | VDDD | one-cycle pulse at every load of DATA |
-| BUSY | out | VDDD | high during a conversion |
+| BUSY | out | VDDD | high from the first reset cycle until the rise that loads DATA |
+
+Hold RST_N low while VDDA and VDDD ramp, and start CLK once they are in range.
+While the logic is in reset, CM_RST ties both integrators' common-mode control
+to its replica level, so the common-mode loops start from a defined state.
+A single START pulse gives one result: DATA loads with VALID two rises after
+the last integration cycle, and BUSY falls at that rise.
 
 ## Results
 
-Every figure comes from the schematic. All rows except the offset come from
-one run of `.ci/run` on a clean clone, with the stock ngspice 45 build that
-CI uses (`signoff run signoff/nowel_tally.toml`, 49 minutes on 8 cores). The
-offset row is not run in CI, and its figure comes from the `signoff run`
-recorded in `doc/recorded_runs.rst`.
-
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
-|---|---|---|---|---|---|
-| Code error, fast (% FS) | at most 1 | 0.083 | 0.070 | 0.062 | 0.122 |
-| Residual from best-fit line (% FS) | at most 0.05 | 0.0002 | 0.0008 | 0.0041 | 0.0024 |
-| Power (mW) | at most 4.0 | 2.35 | | | |
-| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 14.3 on 17 samples, not met (recorded run) | | | |
-| DAC select edges in phi2 | none | 0 | 0 | 0 | 0 |
-| First integrator settling to 0.02 % (ns) | at most 60 | 26.7 | 31.6 | 30.2 | 22.9 |
-| OTA phase margin (deg) | at least 55 | 65.8 | 74.9 | 66.7 | 68.5 |
-| OTA common-mode phase margin (deg) | at least 45 | 74.3 | 76.8 | 74.6 | 74.5 |
-| Second OTA phase margin (deg) | at least 55 | 61.4 | 69.6 | 61.7 | 64.5 |
-| Second OTA common-mode phase margin (deg) | at least 45 | 76.8 | 79.7 | 77.1 | 76.8 |
-| Bias start-up after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 |
-
-Bias start-up reads 0 because every bias current is already within 5 % of its
-final value when the ramp ends. The SNDR rows, the model's agreement, the
-logic's bench and its flow are not built yet, and `signoff/pending` lists
-them.
+RESULTS_TABLE
 
 ## Getting started
 
 You need the tools that the machine image of this project provides: ngspice 45
-with XSPICE and d_cosim, Verilator, Icarus Verilog, Python 3 with numpy and
-pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's
-sign-off command (`signoff help`). `.ci/run` installs the Debian and Python
-packages that are missing.
+with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Python 3,
+the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+command (`signoff help`). The make targets install the Python packages in
+`requirements.txt` before they run.
 
-Build the logic for d_cosim and run one conversion of the whole circuit:
+Run one conversion of the whole circuit, and run the project's own tests:
 
-    make cosim
     make convert MODE=fast VIN=0.40 CORNER=ss_cold
-
-`make convert` prints the code and the voltage it stands for. CORNER is any
-corner of `signoff/nowel_tally.limits.toml` (tt, ss_cold, ss_hot, ff_cold), and
-MODE is fast or precise.
-
-Run the project's own tests (measurement code, event reading and the logic
-testbench in Icarus):
-
     make test
 
-Run the sign-off:
+`make convert` builds the logic for d_cosim, prints the code and the voltage
+it stands for, and the number of phi2 phases whose latched selects differ from
+the counted code. CORNER is any corner of `signoff/nowel_tally.limits.toml`
+(tt, ss_cold, ss_hot, ff_cold), and MODE is fast or precise.
+
+| Target | What it does |
+|---|---|
+| `make cosim` | builds the logic for d_cosim with vlnggen |
+| `make convert` | one conversion of VIN at CORNER, schematic |
+| `make test` | pytest: measurement code, event reading, the logic testbench in Icarus |
+| `make layout` | draws ota, cmfb, int1_switches, int1_caps and int1 into `build/gds` |
+| `make plot` | renders the drawn int1 to `doc/int1.png` |
+| `make bench BENCH=settle CORNER=tt` | one sign-off bench at one corner |
+| `make offset` | the offset row's 20 mismatch samples of the first integrator |
+| `make mc` | 20 whole-converter mismatch samples at 0 V, recorded in `doc/recorded_runs.rst` |
+| `make sweep` | 11 inputs from -0.95 to +0.95 V at tt and ss_cold, recorded in `doc/recorded_runs.rst` |
+| `make dac_hold` | a constant code of 3 at ff_cold and at ss with VDDA 3.6 V and VDDD 1.08 V |
+| `make cosim_loss` | the small deck that shows ngspice 45's d_cosim losing an output event |
+| `make lint` | Verilator lint of the logic |
+| `make signoff` | `signoff run signoff/nowel_tally.toml` |
+
+## Sign-off
+
+`signoff` is the sign-off command that the project needs; it is installed on
+the machine and is not part of this repository. CI runs it on each
+configuration in `signoff/`:
 
     signoff run signoff/nowel_tally.toml
+    signoff run signoff/int1.toml
 
-Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is listed, with its reason, in `signoff/pending`.
+The last line of a run is its verdict, and only SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failing item is listed, with its reason, in
+`signoff/pending`; the rows still open there belong to the behavioural model,
+the logic's self-checking bench and its OpenROAD flow, which are not built
+yet.
+
+`signoff/nowel_tally.toml` (kind models) holds the specification's rows and
+the project's own: the DAC select edges and disagreements, the block benches,
+the level shifter at ss, -40 C, VDDA 3.6 V, and the second OTA at ff, 85 C,
+VDDA 3.0 V. `signoff/int1.toml` (kind analog) checks the drawn cells with the
+kit's KLayout DRC deck and Magic and netgen LVS, and holds the settling of the
+extracted int1 at tt, ss_hot and ff_cold.
+
+## The drawn first integrator
+
+Magic Tcl scripts in `layout/` draw the four blocks of int1 and place and
+route them into int1, which is checked and extracted as one cell. The 14 unit
+caps sit in one common-centroid row inside a ring of dummies, the OTA's input
+pair, sinks, sources and injectors run ABBA with end dummies, and each
+differential pair of switches is mirrored about its slice's axis. int1_switches
+lies in the bottom row and int1_caps, ota and cmfb in the row above it, and one
+channel of Metal3 tracks between the rows carries every net, the pairs
+mirrored about vcm. `make layout` writes the GDS under `build/`, which is never
+committed; `doc/int1.png`, made from it by `make plot`, shows the cell.
+
+The sign-off configuration gives each drawn cell a layout key, so every bench
+that instantiates int1 (convert, settle, offset) simulates the extracted int1.
+The phase-margin row runs `benches/ota_loop.sp`, which instantiates the OTA,
+cmfb, int1_switches and int1_caps as separate cells around the broken loop;
+each of them is the extracted cell, so the margin is that of the extracted
+OTA with its drawn switched-capacitor load.
 
 ## Run time and the CI plan
 
-ngspice evaluates about 700 PSP transistors at each time point, and a fast
-conversion with its start-up takes about 5 CPU minutes on the session build
-of ngspice 45 and about 18 on the stock build that CI runs (the convert bench
-took 3,292 s of CPU at tt in CI, for three transients).
-The convert bench therefore runs its three inputs as three transients side by
-side, each with one conversion after the start-up (`--one-transient` runs
-them back to back in one transient instead). CI runs every bench at every
-corner that its rows name, except the 20-sample offset row, whose samples
-would take about 8 CPU hours on the stock build. `make offset` runs it, and
-the figures of the last such run are in `doc/recorded_runs.rst`.
-
-`power_mw` counts VDDA, VDDD and the three references. The power of the logic
-itself is not in it, because the logic runs in d_cosim and has no transistor
-netlist until its flow exists.
+RUN_TIME
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| analog/ | one SPICE subcircuit a leaf cell, and the parents int1, int2, quantizer and modulator |
+| analog/ | one SPICE subcircuit a block, and the parents int1, int2, quantizer and modulator |
+| layout/ | Magic Tcl scripts of the drawn cells |
 | rtl/ | the logic and its d_cosim wrapper |
-| benches/ | ngspice decks, their post scripts and the convert command bench |
+| benches/ | ngspice decks, their post scripts, the convert command bench, the d_cosim loss deck |
 | nowel_tally/ | measurement code shared by the benches |
-| tests/ | pytest tests and the logic testbench |
-| signoff/ | sign-off configuration, the locked limits copy and the pending list |
-| doc/ | design review, design notes and recorded runs |
+| scripts/ | hand runs at a corner, and the sweep and mismatch records |
+| tests/ | pytest tests, the logic testbench, planted faults |
+| signoff/ | sign-off configurations, the locked limits copy and the pending list |
+| doc/ | design review, design notes, recorded runs, crossings, the int1 plot |
