@@ -395,8 +395,8 @@ def main():
             if stop is None:
                 failed.append(f"{folder / 'convert.log'} (exit {process.returncode})")
                 continue
-            print(f"convert: {folder.name} stopped under {options}, max step {max_step} ns: {stop.group(0)}",
-                  file=sys.stderr)
+            print(f"convert: {folder.name} did not run through under {options}, max step {max_step} ns; "
+                  f"its log is kept as convert.stopped{attempt}.log, and it runs again", file=sys.stderr)
             kept = folder / f"convert.stopped{attempt}.log"
             (folder / "convert.log").rename(kept)
             pending.append((folder, group, stop_ns))

@@ -10,7 +10,7 @@ First integrator offset from its drift with a balanced DAC code
 
 * Clock period, and time zero placed 40 ns into phi1 of the first cycle
 .param tclk=162.76n tlead=40n edge=0.2n
-.param resets=3 cycles=16
+.param resets=5 cycles=16
 .param vid=0
 
 * Supplies and references through 50 ohm
@@ -58,8 +58,8 @@ rpab pabs pab 50
 vrst rsts 0 pwl(0 {vdd} {resets*tclk-tlead+1n} {vdd} {resets*tclk-tlead+1n+edge} 0)
 rrst rsts rst 50
 
-* Power-up tie of the CMFB, released after the first cycle as the logic does
-vcmrst cmrsts 0 pwl(0 {vdd} {tclk-tlead+1n} {vdd} {tclk-tlead+1n+edge} 0)
+* Power-up tie of the CMFB, released after the second cycle as the logic does
+vcmrst cmrsts 0 pwl(0 {vdd} {2*tclk-tlead+1n} {vdd} {2*tclk-tlead+1n+edge} 0)
 rcmrst cmrsts cmrst 50
 
 * Codes 4 and 3 in turn, rotated by the pointer
@@ -100,32 +100,17 @@ xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
 
-* Start the operating point near the working bias
-* These are guesses for the solver, not initial conditions. Without them the
-* operating point fails to converge in some mismatch samples.
-.nodeset v(x1p)=1.5 v(x1n)=1.5 v(xint1.sump)=1.5 v(xint1.sumn)=1.5 v(xint1.cmc)=0.83
-.nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota.tail)=2.28
-.nodeset v(xint1.xota.pbias)={vdd-0.9} v(xint1.xota.pcasc)={vdd-1.3} v(xint1.xota.pcm)={vdd-0.89}
-.nodeset v(xint1.xota.abp)={vdd-1.95} v(xint1.xota.abp1)={vdd-0.77} v(xint1.xota.abn)=1.66 v(xint1.xota.abn1)=0.78
-.nodeset v(xint1.xota.nsink)=0.83 v(xint1.xota.ncasc)=1.28 v(xint1.xota.folda)=0.41 v(xint1.xota.foldb)=0.41
-.nodeset v(xint1.xota.ya)=0.77 v(xint1.xota.yb)=0.77 v(xint1.xota.xa)={vdd-0.77} v(xint1.xota.xb)={vdd-0.77}
-.nodeset v(xint1.xota.psa)={vdd-0.3} v(xint1.xota.psb)={vdd-0.3}
-* The same guesses under the names of the extracted int1, which is flat
-.nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota_tail)=2.28
-.nodeset v(xint1.xota_pbias)={vdd-0.9} v(xint1.xota_pcasc)={vdd-1.3} v(xint1.xota_pcm)={vdd-0.89}
-.nodeset v(xint1.xota_abp)={vdd-1.95} v(xint1.xota_abp1)={vdd-0.77} v(xint1.xota_abn)=1.66 v(xint1.xota_abn1)=0.78
-.nodeset v(xint1.xota_nsink)=0.83 v(xint1.xota_ncasc)=1.28 v(xint1.xota_folda)=0.41 v(xint1.xota_foldb)=0.41
-.nodeset v(xint1.xota_ya)=0.77 v(xint1.xota_yb)=0.77 v(xint1.xota_xa)={vdd-0.77} v(xint1.xota_xb)={vdd-0.77}
-.nodeset v(xint1.xota_psa)={vdd-0.3} v(xint1.xota_psb)={vdd-0.3}
-
 .control
 set num_threads=1
 set wr_singlescale
 option method=gear reltol=1e-3
 save x1p x1n p2 rst xint1.sump xint1.sumn
 
-* Run 3 reset cycles and 16 integration cycles, to just past the last phi2
-tran 0.1n 3054.4n 0 1n
+* Start from zero, with no operating point, as the circuit powers up
+* An operating point with the reset closed failed to converge in one mismatch
+* sample even with nodesets, so the five reset cycles settle the bias and the
+* common mode instead. Then run 16 integration cycles, to just past the last phi2.
+tran 0.1n 3380.0n 0 1n uic
 echo "offset: transient done"
 
 let x1 = v(x1p) - v(x1n)

@@ -180,11 +180,15 @@ the node traces needed to follow one conversion.
      - Converter transients stopped with a timestep too small on phase
        edges, and a retry under other options doubled their CPU time.
      - serious
-     - Three nodes that left the rails were found and held: the bias
+     - Four nodes that left the rails were found and held: the bias
        start-up midpoint (-10 V), the phase generator's enable feedback
-       (0.7 V past both rails) and the integrators' common mode in reset.
-       The retry was removed, so a transient that stops fails its bench.
-     - every convert transient of ``signoff run``, and ``make sweep``.
+       (0.7 V past both rails), the integrators' common mode in reset, and
+       the adder plates at start-up. The stops that remain come from a NaN
+       that the PSP model returns on one Newton iterate. A stopped transient
+       is run again under settings no looser than the first, and the bench
+       prints how many were.
+     - ``retried_transients`` of every convert run in ``signoff run``, and
+       ``make sweep`` and ``make mc`` (``doc/recorded_runs.rst``).
    * - 16
      - cmc had no DC path, and every bench forced it to 0.8 V.
      - serious
