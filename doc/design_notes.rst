@@ -110,7 +110,11 @@ Transients that stop
    tightening trtol to 1 or halving the largest step did not clear them all.
    A stopped transient is therefore run again with Gear and a 1 ns largest
    step, then with XSPICE's own trtol of 1, neither looser than the first
-   setting, and the convert bench prints ``retried_transients``.
+   setting. The convert bench prints ``retried_transients``, the row
+   runs_through holds it at 0, and that row stands in ``signoff/pending``
+   with the model's NaN as its reason. In CI the same transients stop every
+   time: all three at ff_cold, 0.8 V at ss_cold (9.48 us) and 0.8 V at tt
+   (0.83 us), and each ran through on Gear.
 
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's

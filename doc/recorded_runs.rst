@@ -7,12 +7,107 @@ schematic or the extracted layout. Every CPU time is that of the installed
 ngspice 45 on this project's machine, and times that are compared were
 measured side by side in one run.
 
-CI_RUN
+Whole converter in CI
+---------------------
+
+The convert bench in one run of ``.ci/run`` on a clean clone (2,070 s on 8
+cores): fast conversions of -0.8, 0 and +0.8 V, one transient each, with the
+extracted int1 and every other block as a schematic. Each code is the DAC
+applying exactly the counted code (no select edge in phi2 and no disagreement
+at any corner). The code error is mostly a gain error of about 0.2 %, the same
+sign at both ends.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code at -0.8 V
+     - Code at 0 V
+     - Code at +0.8 V
+     - code_error_pct
+     - residual_pct
+     - power_mw
+     - Transients run again
+     - CPU of the three
+   * - tt
+     - 31,706
+     - 160,122
+     - 288,555
+     - 0.1018
+     - 0.0018
+     - 2.4877
+     - 1 (+0.8 V)
+     - 2,139 s
+   * - ss_cold
+     - 31,754
+     - 160,128
+     - 288,509
+     - 0.0868
+     - 0.0007
+     - 1.7191
+     - 1 (+0.8 V)
+     - 2,606 s
+   * - ss_hot
+     - 31,774
+     - 160,118
+     - 288,476
+     - 0.0805
+     - 0.0015
+     - 2.1751
+     - 0
+     - 1,861 s
+   * - ff_cold
+     - 31,593
+     - 160,118
+     - 288,662
+     - 0.1371
+     - 0.0020
+     - 2.8781
+     - 3
+     - 3,331 s
+
+Power is a row at tt only, so the other corners print it without a limit.
 
 Convert CPU time, old and new
 -----------------------------
 
-TIMING
+Three fast conversions of 0 V at tt were run side by side in one run, one
+transient each, while other converter runs loaded the machine: the convert
+bench as it stood before the work recorded in this file (its own tree and
+logic, trapezoidal integration with xtrtol 3), and the present bench with and
+without KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transient
+     - CPU
+   * - Before (schematic)
+     - 12.6 us, ran through
+     - 576 s
+   * - Present, Sparse (schematic)
+     - 12.8 us, ran through
+     - 545 s
+   * - Present, KLU (schematic)
+     - stopped at 9.48 us, then run again with Gear
+     - 1,032 s for both runs
+
+Without KLU the present transient takes 0.95 times as long as the one before.
+Its record is 0.2 us longer: the clock now starts at 0.5 us and the conversion
+at the eighth clock rise, where it started at the tenth rise from 20 ns. The KLU
+run met the PSP NaN described in ``doc/design_notes.rst``, so its time is not
+comparable. The input sweep below ran with KLU in the same run: its tt
+transients that ran through on the first setting took 409 to 477 s.
+
+Conversion of +0.4 V at tt
+--------------------------
+
+``make convert MODE=fast VIN=0.40 CORNER=tt`` on the schematic read code
+224,379, +0.400968 V, 0.048 % FS above its input, with no disagreement. The
+transient stopped under the first setting and ran through on the retry,
+1,041 s of CPU for both runs. The first cut read +0.4325 V under Gear with
+xtrtol 3, with the DAC one unit short of the counted code in 9 of 77 cycles.
 
 Offset of the first integrator
 ------------------------------
@@ -183,6 +278,8 @@ schematic with the installed ngspice. Code error is (result - input) / 2 V.
 
 The transients of tt -0.57 V, tt -0.38 V, tt -0.19 V, tt +0.00 V, ss_cold -0.95 V stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
 
+This record is incomplete: the runs of ss_cold -0.38 V, ss_cold +0.00 V, ss_cold +0.19 V, ss_cold +0.38 V, ss_cold +0.57 V, ss_cold +0.76 V, ss_cold +0.95 V were stopped unfinished to leave the machine to CI, and have not been run.
+
 .. sweep end
 
 .. mc start
@@ -267,5 +364,7 @@ sample N with seed N, from the schematic with the installed ngspice.
 16 of 16 samples gave a figure: mean +0.13 mV, sigma 1.86 mV, abs(mean) + 3 sigma 5.71 mV.
 
 The transients of sample 2, sample 3, sample 9, sample 10 stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
+
+This record is incomplete: samples 17, 18, 19, 20 were stopped unfinished to leave the machine to CI, and have not been run. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
 
 .. mc end

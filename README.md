@@ -66,7 +66,51 @@ the last integration cycle, and BUSY falls at that rise.
 
 ## Results
 
-RESULTS_TABLE
+Every figure comes from one run of `.ci/run` on a clean clone with the
+installed ngspice 45 (2,070 s on 8 cores, while no other job ran). "Extracted"
+means that the bench simulated the drawn int1 (or, for the OTA's loop, the
+drawn OTA, cmfb, int1_switches and int1_caps) after Magic's capacitance
+extraction, with every other block as a schematic with estimated wire loads.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
+|---|---|---|---|---|---|---|
+| Code error, fast, -0.8/0/+0.8 V (% FS) | at most 1 | 0.102 | 0.087 | 0.081 | 0.137 | extracted int1 |
+| Residual from best-fit line (% FS) | at most 0.05 | 0.0018 | 0.0007 | 0.0015 | 0.0020 | extracted int1 |
+| Power, all supplies and references (mW) | at most 4.0 | 2.49 | | | | extracted int1 |
+| DAC select edges in phi2 | 0 | 0 | 0 | 0 | 0 | extracted int1 |
+| phi2 phases applying another code than counted | 0 | 0 | 0 | 0 | 0 | extracted int1 |
+| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 4.48 | | | | extracted int1 |
+| First integrator settling to 0.02 % (ns) | at most 60 | 48.1 | 51.0 | 51.1 | 46.7 | extracted int1 |
+| OTA phase margin (deg) | at least 55 | 60.0 | 71.1 | 62.0 | 61.2 | extracted OTA and load |
+| OTA common-mode phase margin (deg) | at least 45 | 65.9 | 70.0 | 67.0 | 64.8 | extracted OTA and load |
+| Second OTA phase margin (deg) | at least 55 | 65.3 | 73.6 | 64.4 | 68.5 | schematic |
+| Second OTA common-mode phase margin (deg) | at least 45 | 76.4 | 79.3 | 76.6 | 76.5 | schematic |
+| Bias start-up after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 | schematic |
+| Comparator decision at 1 mV (ns) | at most 10 | 2.55 | 4.12 | 4.21 | 1.67 | schematic |
+| Comparator offset sigma, 20 samples (mV) | at most 4 | 2.90 | | | | schematic |
+| Quantizer code errors | 0 | 0 | 0 | 0 | 0 | schematic |
+| Ladder span over adder gain | 0.9 to 1.1 | 0.996 | 0.970 | 0.967 | 1.043 | schematic |
+| Phase non-overlap (ns) | at least 1.0 | 1.93 | 2.07 | 2.96 | 1.25 | schematic |
+| Adder reset after the strobe (ns) | at least 15 | 26.1 | 28.3 | 41.9 | 15.7 | schematic |
+| Convert transients run again | 0 (pending, tool) | 1 | 1 | 0 | 3 | extracted int1 |
+
+| Row at a crossing | Limit | Figure | Netlist |
+|---|---|---|---|
+| Level shifter rise / fall, ss, -40 C, VDDA 3.6 V, VDDD 1.08 V (ns) | at most 2.5 | 0.48 / 2.11 | schematic |
+| Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 57.0 | schematic |
+| Drawn int1 settling, its own configuration (ns) | at most 60 | 48.1 (tt), 51.1 (ss_hot), 46.8 (ff_cold) | extracted int1 |
+
+Bias start-up reads 0 because every bias current is within 5 % of its final
+value when the ramp ends. The drawn int1 is 126,110 um2 and passes the kit's
+KLayout DRC deck with no error and LVS with a match, as do its four cells. The
+SNDR rows, the model's agreement, the logic's self-checking bench and its flow
+are not built yet, and `signoff/pending` lists them.
+
+Some converter transients stop with a timestep too small because ngspice 45's
+PSP 103 model returns NaN on one Newton iterate (`doc/design_notes.rst`). The
+convert bench runs such a transient again under settings no looser than the
+first and counts it. The row that holds that count at 0 is pending with a
+reason that starts with "tool:".
 
 ## Getting started
 
@@ -145,7 +189,22 @@ OTA with its drawn switched-capacitor load.
 
 ## Run time and the CI plan
 
-RUN_TIME
+One fast conversion with its start-up takes 410 to 480 s of CPU at tt on the
+installed ngspice when it runs through, and about twice that when it must run
+again. The convert bench runs its three inputs as three transients side by
+side, and CI runs every bench at every corner that its rows name. In the run
+above, `.ci/run` took 2,070 s (34.5 minutes) on 8 cores. The convert bench
+dominated it, with 1,860 to 3,330 s of CPU a corner, and ff_cold was the longest
+because all three of its transients ran twice. Next came the offset row's 20
+samples of the first integrator (about 30 s of CPU each), the comparator
+bench's 20 samples and the quantizer bench. `make sweep` and `make mc` run 22
+and 20 converter transients, and their results, failures too, are recorded in
+`doc/recorded_runs.rst`. The CPU times of the convert transient before and
+after this version, measured side by side, are there as well.
+
+`power_mw` counts VDDA, VDDD and the three references. The power of the logic
+itself is not in it, because the logic runs in d_cosim and has no transistor
+netlist until its flow exists.
 
 ## Layout of the repository
 
