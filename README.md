@@ -157,9 +157,10 @@ configuration in `signoff/`:
 
 The last line of a run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
-`signoff/pending`; the rows still open there belong to the behavioural model,
+`signoff/pending`. The rows still open there belong to the behavioural model,
 the logic's self-checking bench and its OpenROAD flow, which are not built
-yet.
+yet, and to the count of converter transients that had to run again, whose
+reason lies in the simulator (a "tool:" row).
 
 `signoff/nowel_tally.toml` (kind models) holds the specification's rows and
 the project's own: the DAC select edges and disagreements, the block benches,
