@@ -270,15 +270,57 @@ schematic with the installed ngspice. Code error is (result - input) / 2 V.
      - 0
      - 428
    * - ss_cold
+     - -0.38
+     - -0.380744
+     - -0.0372
+     - 0
+     - 1023
+   * - ss_cold
      - -0.19
      - -0.190372
      - -0.0186
      - 0
      - 458
+   * - ss_cold
+     - +0.00
+     - +0.000000
+     - +0.0000
+     - 0
+     - 474
+   * - ss_cold
+     - +0.19
+     - +0.190397
+     - +0.0198
+     - 0
+     - 814
+   * - ss_cold
+     - +0.38
+     - +0.380732
+     - +0.0366
+     - 0
+     - 469
+   * - ss_cold
+     - +0.57
+     - +0.571116
+     - +0.0558
+     - 0
+     - 473
+   * - ss_cold
+     - +0.76
+     - +0.761451
+     - +0.0725
+     - 0
+     - 457
+   * - ss_cold
+     - +0.95
+     - +0.951717
+     - +0.0859
+     - 0
+     - 412
 
-The transients of tt -0.57 V, tt -0.38 V, tt -0.19 V, tt +0.00 V, ss_cold -0.95 V stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
+The transients of tt -0.57 V, tt -0.38 V, tt -0.19 V, tt +0.00 V, ss_cold -0.95 V, ss_cold -0.38 V, ss_cold +0.19 V stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
 
-This record is incomplete: the runs of ss_cold -0.38 V, ss_cold +0.00 V, ss_cold +0.19 V, ss_cold +0.38 V, ss_cold +0.57 V, ss_cold +0.76 V, ss_cold +0.95 V were stopped unfinished to leave the machine to CI, and have not been run.
+The runs were started by ``make sweep``, and the seven ss_cold runs from -0.38 V up, which that command left unfinished to give the machine to CI, were finished afterwards with the same command lines, one transient each.
 
 .. sweep end
 
@@ -360,11 +402,27 @@ sample N with seed N, from the schematic with the installed ngspice.
      - -3.122
      - 0
      - 446
+   * - 17
+     - -1.798
+     - 0
+     - 777
+   * - 18
+     - -0.100
+     - 0
+     - 478
+   * - 19
+     - -1.224
+     - 0
+     - 469
+   * - 20
+     - -0.162
+     - 0
+     - 460
 
-16 of 16 samples gave a figure: mean +0.13 mV, sigma 1.86 mV, abs(mean) + 3 sigma 5.71 mV.
+20 of 20 samples gave a figure: mean -0.06 mV, sigma 1.73 mV, abs(mean) + 3 sigma 5.26 mV.
 
-The transients of sample 2, sample 3, sample 9, sample 10 stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
+The transients of sample 2, sample 3, sample 9, sample 10, sample 17 stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
 
-This record is incomplete: samples 17, 18, 19, 20 were stopped unfinished to leave the machine to CI, and have not been run. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
+Samples 17 to 20 were finished afterwards with the same command lines, after ``make mc`` had left them unfinished to give the machine to CI. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
 
 .. mc end
