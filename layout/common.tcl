@@ -119,3 +119,58 @@ proc leftEdgeTracks {levels terminals columns} {
     }
     return [list $tracks $trackCount]
 }
+
+# Route the nets that reach several levels through their own columns
+# Each column is searched for on a grid of pitch, outward from the net's centre,
+# keeping margin clear of the cell's sides.
+proc routeColumns {pitch steps margin} {
+    global columns presence originX cellWidth
+    set columnNets {}
+    foreach column $columns {lappend columnNets [lindex $column 0]}
+    foreach net [lsort [dict keys $presence]] {
+        if {[lsearch $columnNets $net] >= 0} continue
+        if {[lowest $net] == [highest $net]} continue
+        set preferred [centre $net]
+        set placed 0
+        for {set step 0} {$step < $steps} {incr step} {
+            foreach sign {1 -1} {
+                set x [snap [expr {round($preferred / $pitch) * $pitch + $sign * $step * $pitch}]]
+                if {$x < $originX + $margin || $x > $cellWidth - $originX - $margin} continue
+                if {![conflicts $x [lowest $net] [highest $net]]} {
+                    lappend columns [list $net $x [lowest $net] [highest $net] free]
+                    set placed 1
+                    break
+                }
+            }
+            if {$placed} break
+        }
+        if {!$placed} {error "no column for $net"}
+    }
+}
+
+# Draw the substrate ring
+# The diffusion is drawn 30 nm inside the cell edge, where the pSD implant that Magic
+# grows around it ends. The ring metal reaches the edge, so the cell spans exactly
+# (0, 0) to its width and height in both the .mag and the GDS.
+proc drawRing {cellWidth cellHeight ringWidth} {
+    set ringTop [expr {$cellHeight - $ringWidth}]
+    set edge 0.03
+    set far [expr {$cellWidth - $edge}]
+    set high [expr {$cellHeight - $edge}]
+    foreach {x1 y1 x2 y2} [list $edge $edge $far $ringWidth $edge $ringTop $far $high \
+            $edge $edge $ringWidth $high [expr {$cellWidth - $ringWidth}] $edge $far $high] {
+        rect psd $x1 $y1 $x2 $y2
+    }
+    set inset 0.22
+    foreach {x1 y1 x2 y2} [list $inset $inset [expr {$cellWidth - $inset}] [expr {$ringWidth - $inset}] \
+            $inset [expr {$ringTop + $inset}] [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}] \
+            $inset $inset [expr {$ringWidth - $inset}] [expr {$cellHeight - $inset}] \
+            [expr {$cellWidth - $ringWidth + $inset}] $inset [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}]] {
+        rect psc $x1 $y1 $x2 $y2
+    }
+    set inner [expr {$ringWidth - 0.12}]
+    foreach {x1 y1 x2 y2} [list 0 0 $cellWidth $inner 0 [expr {$cellHeight - $inner}] $cellWidth $cellHeight \
+            0 0 $inner $cellHeight [expr {$cellWidth - $inner}] 0 $cellWidth $cellHeight] {
+        rect m1 $x1 $y1 $x2 $y2
+    }
+}

@@ -225,27 +225,7 @@ foreach net $ports {
 }
 
 # Route the nets that reach several levels through their own columns
-set columnNets {}
-foreach column $columns {lappend columnNets [lindex $column 0]}
-foreach net [lsort [dict keys $presence]] {
-    if {[lsearch $columnNets $net] >= 0} continue
-    if {[lowest $net] == [highest $net]} continue
-    set preferred [centre $net]
-    set placed 0
-    for {set step 0} {$step < 400} {incr step} {
-        foreach sign {1 -1} {
-            set x [snap [expr {round($preferred / 0.3) * 0.3 + $sign * $step * 0.3}]]
-            if {$x < $originX || $x > $cellWidth - $originX} continue
-            if {![conflicts $x [lowest $net] [highest $net]]} {
-                lappend columns [list $net $x [lowest $net] [highest $net] free]
-                set placed 1
-                break
-            }
-        }
-        if {$placed} break
-    }
-    if {!$placed} {error "no column for $net"}
-}
+routeColumns 0.3 400 0.0
 
 # Assign channel tracks by the left-edge rule
 lassign [leftEdgeTracks $levels $terminals $columns] tracks trackCount
@@ -353,29 +333,8 @@ foreach column $columns {
 }
 
 # Draw the substrate ring
-# The diffusion is drawn 30 nm inside the cell edge, where the pSD implant that Magic
-# grows around it ends. The ring metal reaches the edge, so the cell spans exactly
-# (0, 0) to its width and height in both the .mag and the GDS.
+drawRing $cellWidth $cellHeight $ringWidth
 set ringTop [expr {$cellHeight - $ringWidth}]
-set edge 0.03
-set far [expr {$cellWidth - $edge}]
-set high [expr {$cellHeight - $edge}]
-foreach {x1 y1 x2 y2} [list $edge $edge $far $ringWidth $edge $ringTop $far $high \
-        $edge $edge $ringWidth $high [expr {$cellWidth - $ringWidth}] $edge $far $high] {
-    rect psd $x1 $y1 $x2 $y2
-}
-set inset 0.22
-foreach {x1 y1 x2 y2} [list $inset $inset [expr {$cellWidth - $inset}] [expr {$ringWidth - $inset}] \
-        $inset [expr {$ringTop + $inset}] [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}] \
-        $inset $inset [expr {$ringWidth - $inset}] [expr {$cellHeight - $inset}] \
-        [expr {$cellWidth - $ringWidth + $inset}] $inset [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}]] {
-    rect psc $x1 $y1 $x2 $y2
-}
-set inner [expr {$ringWidth - 0.12}]
-foreach {x1 y1 x2 y2} [list 0 0 $cellWidth $inner 0 [expr {$cellHeight - $inner}] $cellWidth $cellHeight \
-        0 0 $inner $cellHeight [expr {$cellWidth - $inner}] 0 $cellWidth $cellHeight] {
-    rect m1 $x1 $y1 $x2 $y2
-}
 
 # Draw the n-well with its tap ring
 # The ring runs below the pmos row as well, because the tallest pmos would otherwise

@@ -354,27 +354,7 @@ foreach net $ports {
 }
 
 # Route the nets that reach several levels through their own columns
-set columnNets {}
-foreach column $columns {lappend columnNets [lindex $column 0]}
-foreach net [lsort [dict keys $presence]] {
-    if {[lsearch $columnNets $net] >= 0} continue
-    if {[lowest $net] == [highest $net]} continue
-    set preferred [centre $net]
-    set placed 0
-    for {set step 0} {$step < 600} {incr step} {
-        foreach sign {1 -1} {
-            set x [snap [expr {round($preferred / 0.6) * 0.6 + $sign * $step * 0.6}]]
-            if {$x < $originX + 1.0 || $x > $cellWidth - $originX - 1.0} continue
-            if {![conflicts $x [lowest $net] [highest $net]]} {
-                lappend columns [list $net $x [lowest $net] [highest $net] free]
-                set placed 1
-                break
-            }
-        }
-        if {$placed} break
-    }
-    if {!$placed} {error "no column for $net"}
-}
+routeColumns 0.6 600 1.0
 
 # Assign channel tracks by the left-edge rule
 lassign [leftEdgeTracks $levels $terminals $columns] tracks trackCount
@@ -536,28 +516,7 @@ foreach column $columns {
 }
 
 # Draw the substrate ring
-# The diffusion is drawn 30 nm inside the cell edge, where the implant that Magic
-# grows around it ends, so the cell spans exactly its width and height.
-set ringTop [expr {$cellHeight - $ringWidth}]
-set edge 0.03
-set far [expr {$cellWidth - $edge}]
-set high [expr {$cellHeight - $edge}]
-foreach {x1 y1 x2 y2} [list $edge $edge $far $ringWidth $edge $ringTop $far $high \
-        $edge $edge $ringWidth $high [expr {$cellWidth - $ringWidth}] $edge $far $high] {
-    rect psd $x1 $y1 $x2 $y2
-}
-set inset 0.22
-foreach {x1 y1 x2 y2} [list $inset $inset [expr {$cellWidth - $inset}] [expr {$ringWidth - $inset}] \
-        $inset [expr {$ringTop + $inset}] [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}] \
-        $inset $inset [expr {$ringWidth - $inset}] [expr {$cellHeight - $inset}] \
-        [expr {$cellWidth - $ringWidth + $inset}] $inset [expr {$cellWidth - $inset}] [expr {$cellHeight - $inset}]] {
-    rect psc $x1 $y1 $x2 $y2
-}
-set inner [expr {$ringWidth - 0.12}]
-foreach {x1 y1 x2 y2} [list 0 0 $cellWidth $inner 0 [expr {$cellHeight - $inner}] $cellWidth $cellHeight \
-        0 0 $inner $cellHeight [expr {$cellWidth - $inner}] 0 $cellWidth $cellHeight] {
-    rect m1 $x1 $y1 $x2 $y2
-}
+drawRing $cellWidth $cellHeight $ringWidth
 
 # Draw the tap bands and the n-wells
 # Every diffusion must lie within 20 um of a tap, so the vdda well has a band
