@@ -12,7 +12,7 @@ SHIM := /usr/local/share/ngspice/scripts/src
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ota cmfb int1_switches int1_caps int1
 
-.PHONY: all setup cosim lint convert bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
+.PHONY: all setup cosim lint convert model logic cases flow datasheet bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
 
 all: cosim
 
@@ -39,6 +39,22 @@ lint:
 
 convert: setup $(COSIM)
 	$(PYTHON) benches/convert.py --figures code --mode $(MODE) --inputs $(VIN) --corner $(CORNER)
+
+# model parameters from block runs at one corner, then SNDR with and without DWA
+model: setup
+	$(PYTHON) benches/model.py --mode $(MODE) --corner $(CORNER)
+
+# self-checking logic testbench and reset test in Icarus
+logic: setup
+	$(PYTHON) benches/logic.py
+
+# the logic testbench's code sequences, written by the model
+cases: setup
+	$(PYTHON) tests/cases/make_logic_cases.py
+
+# the logic through the stock OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 bench: setup $(COSIM)
 	signoff sim signoff/nowel_tally.toml $(BENCH) --corner $(CORNER)
@@ -74,6 +90,11 @@ build/gds/%.gds: layout/%.tcl layout/common.tcl
 # the committed plot of int1, made from the drawn cell
 plot: build/gds/int1.gds
 	$${PYTHON_EXE:-python3} layout/plot.py build/gds/int1.gds doc/int1.png
+
+# the datasheet and its plots from the last sign-off and the recorded runs
+SIGNOFF_DIR ?= build/signoff
+datasheet: setup
+	$(PYTHON) scripts/datasheet.py $(SIGNOFF_DIR)
 
 test: setup $(COSIM)
 	$(PYTHON) -m pytest -v tests

@@ -2,6 +2,7 @@
 """Whole-converter transient: conversions of DC inputs with the logic in d_cosim."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import subprocess
@@ -16,6 +17,9 @@ sys.path.insert(0, str(ROOT))
 
 from nowel_tally import measure  # noqa: E402
 from nowel_tally.events import bus_value, read_eprint  # noqa: E402
+
+sys.path.insert(0, str(ROOT / "benches"))
+import model as model_bench  # noqa: E402
 
 PERIOD_NS = 1e3 / 6.144
 # CLK starts 0.4 us after the supplies have ramped, as the power-up sequence
@@ -304,12 +308,14 @@ def hold_error_mv(run_dir, cycles, code):
 
 
 def power_mw(run_dir, vdd, vddd):
+    """Power drawn from each supply and from the references and VCM, in mW."""
     line = (run_dir / "currents.txt").read_text().split("=", 1)
     values = [float(field) for field in line[1].split()]
     if len(values) != 5:
         raise measure.MeasureError("currents.txt: expected five currents")
     idda, iddd, irefp, irefn, ivcm = values
-    return -1e3 * (idda * vdd + iddd * vddd + irefp * 2.0 + irefn * 1.0 + ivcm * 1.5)
+    return {"vdda": -1e3 * idda * vdd, "vddd": -1e3 * iddd * vddd,
+            "ref": -1e3 * (irefp * 2.0 + irefn * 1.0 + ivcm * 1.5)}
 
 
 def main():
@@ -371,6 +377,12 @@ def main():
               file=sys.stderr)
         runs.append((folder, group, stop_ns))
 
+    # fit the model's loop filter at this corner beside the transients
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
+    loop_fit = None
+    if args.hold is None and args.figures == "convert":
+        loop_fit = pool.submit(model_bench.loop_filter, header, netlist, run_dir / "model", env)
+
     wall = time.time()
     pending = list(runs)
     failed = []
@@ -404,6 +416,12 @@ def main():
             break
         retried += len(pending)
     failed += [f"{folder} (a timestep too small under every setting)" for folder, _, _ in pending]
+    fit = None
+    if loop_fit is not None:
+        try:
+            fit = loop_fit.result()
+        except (measure.MeasureError, OSError) as error:
+            failed.append(f"the model's loop filter runs ({error})")
     usage = os.times()
     cpu = usage.children_user + usage.children_system
     print(f"convert: ngspice took {cpu:.0f} s of CPU, {time.time() - wall:.0f} s of wall time", file=sys.stderr)
@@ -440,9 +458,15 @@ def main():
                 print(f"voltage = {measure.code_to_voltage(code, cycles):.6f}")
             print(f"disagreements = {differing}")
         else:
+            predicted = model_bench.model_codes(fit, inputs, cycles)
+            for vin, code in zip(inputs, predicted):
+                print(f"convert: the model gives code {code} for {vin:+.4f} V", file=sys.stderr)
             print(f"code_error_pct = {measure.code_error_pct(inputs, codes, cycles):.5f}")
+            print(f"model_error_pct = {model_bench.model_error_pct(predicted, codes, cycles):.5f}")
             print(f"residual_pct = {measure.residual_pct(inputs, codes, cycles):.5f}")
-            print(f"power_mw = {sum(powers) / len(powers):.4f}")
+            print(f"power_mw = {sum(sum(power.values()) for power in powers) / len(powers):.4f}")
+            for supply in ("vdda", "vddd", "ref"):
+                print(f"power_{supply}_mw = {sum(power[supply] for power in powers) / len(powers):.4f}")
             print(f"select_edges = {edges}")
             print(f"disagreements = {differing}")
         print(f"retried_transients = {retried}")

@@ -395,6 +395,78 @@ Level shifter fall delay
    because the input device fights a fully-on PMOS. Input devices widened to
    5 um give 2.2 ns.
 
+Behavioural model
+-----------------
+
+Input gain of the converter
+   The transistor conversions read about 0.23 % of full scale more gain than
+   the input (tt, fast, -0.8 and +0.8 V). The model's first cut fitted the
+   first integrator alone, with ideal phase sources, references through
+   50 ohm and no ladder, and found an input gain of 1.00002, so it missed the
+   transistor codes by 0.1 % FS. Two effects were missing. The ladder draws
+   its current through the references' 10 ohm source resistance, which
+   shrinks VREFP - VREFN by 0.1 % (the same fit with the ladder gave 1.00104).
+   The converter's own level shifter and phase generator add the other
+   0.12 % (1.00225). The model bench therefore runs the loop filter open loop
+   with the clock through level_up and phase_gen, the quantizer with its
+   ladder, and the convert bench's source resistances. At tt its codes then
+   came within 0.011 % FS of the codes of the last CI run.
+
+Adder weights
+   The model took its adder weights from the integrators' gains (2/b1 and
+   1/(b1 b2)), so a wrong adder capacitor would not have moved any model
+   figure. The bench now fits the adder's sum against the input and both
+   integrator outputs, and the thresholds are the ladder's taps over the
+   adder's fitted scale. Swapping the x1 and x2 capacitors drops the precise
+   SNDR at ss_hot from about 89 to 57 dB (``tests/faults/adder_swapped_weights.patch``).
+
+Select latches in a static phi2 operating point
+   For the .noise decks the phases are held at DC. Gmin stepping did not hold
+   the bistable select latches, which ended at 0 V, so the units sat on the
+   wrong reference. A noiseless 100 ohm from each latch node to its select
+   fixes the state and carries no current once it is right, and the deck
+   checks that the bottom plates sit at VREFP and VREFN.
+
+Noise of DC paths
+   A 1 Gohm resistor across Cf, which gives the .noise operating point a DC
+   path, added its own kT/Cf below 100 Hz. Every such resistor has
+   ``noisy=0``.
+
+Logic testbench and flow
+------------------------
+
+Asynchronous reset in Icarus
+   A declaration such as ``logic rst_n = 0`` gives no negative edge, so the
+   flops with asynchronous reset stayed unknown until the first clock. The
+   testbenches start RST_N unknown and then drive it low.
+
+MODE toggled every cycle
+   A conversion lasts an even number of cycles (66 or 258), so with MODE
+   toggling every cycle back-to-back conversions always took the same mode.
+   The MODE case also starts conversions from idle at the other parity.
+
+Clock root over the fanout limit
+   With clock buffers every 100 um the root drove 16 buffers against the
+   Liberty limit of 8. ``CTS_BUF_DISTANCE = 50`` leaves no fanout violation.
+
+Logic power over its budget
+   The flow's power estimate is 132 uW at typ_1p20V_25C, against 50 uW in the
+   architecture's budget. The 121 flip-flops, clocked every cycle, take 66 uW
+   with the clocks alone. The budget left out clock power. The converter's
+   total stays below the 4.0 mW limit with the logic added (see the
+   datasheet's power table).
+
+Two revisions of the cell Liberty
+   ORFS ships revision 0.1.3 of the sg13g2_stdcell timing data and the PDK
+   holds 0.1.4, a few tens of ps apart. The flow repairs with its own copy and
+   the flow bench reports slack with the PDK's. The 0.1 ns repair margins
+   cover the difference.
+
+Empty router reports
+   The detailed router and the antenna check leave their reports empty when
+   nothing is wrong. The flow bench requires both files and takes the
+   violation count from the route log's last "Number of violations" line.
+
 Layout
 ------
 

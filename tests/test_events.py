@@ -87,7 +87,10 @@ def test_power_from_currents(tmp_path):
     convert = load_convert()
     # 1 mA from 3.3 V, 0.1 mA from 1.2 V, 10 uA from each reference
     (tmp_path / "currents.txt").write_text("supply_currents = -1e-3 -1e-4 -1e-5 1e-5 0\n")
-    assert convert.power_mw(tmp_path, 3.3, 1.2) == pytest.approx(3.3 + 0.12 + 0.02 - 0.01)
+    power = convert.power_mw(tmp_path, 3.3, 1.2)
+    assert power["vdda"] == pytest.approx(3.3)
+    assert power["vddd"] == pytest.approx(0.12)
+    assert power["ref"] == pytest.approx(0.02 - 0.01)
     (tmp_path / "currents.txt").write_text("supply_currents = -1e-3 -1e-4\n")
     with pytest.raises(MeasureError):
         convert.power_mw(tmp_path, 3.3, 1.2)
