@@ -374,20 +374,21 @@ def model_error_pct(model_codes_, transistor_codes, cycles):
     return 100 * worst / model.full_scale_code(cycles)
 
 
-def corner_inputs(args):
-    """Header, netlist, run folder and environment, from signoff or for a hand run."""
+def corner_inputs(corner_name, run_dir, netlist=None):
+    """Header, netlist, run folder and environment, from signoff or for a hand run at a corner."""
     if "SIGNOFF_HEADER" in os.environ:
         return (Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), dict(os.environ))
     sys.path.insert(0, str(ROOT / "scripts"))
     import ngrun
     import convert
-    run_dir = (args.dir or ROOT / "build" / "model" / args.corner).resolve()
+    run_dir = run_dir.resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    text, corner = ngrun.header(args.corner)
+    text, corner = ngrun.header(corner_name)
     header = run_dir / "header.spice"
     header.write_text(text)
-    return header, convert.leaf_netlist(run_dir), run_dir, ngrun.environment(run_dir, args.corner, corner)
+    netlist = netlist.resolve() if netlist else convert.leaf_netlist(run_dir)
+    return header, netlist, run_dir, ngrun.environment(run_dir, corner_name, corner)
 
 
 def main():
@@ -396,7 +397,7 @@ def main():
     parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
     parser.add_argument("--dir", type=Path, help="hand runs only: run folder")
     args = parser.parse_args()
-    header, netlist, run_dir, env = corner_inputs(args)
+    header, netlist, run_dir, env = corner_inputs(args.corner, args.dir or ROOT / "build" / "model" / args.corner)
 
     try:
         import model_noise
@@ -424,6 +425,9 @@ def main():
     # convert a slow sine conversion by conversion
     modes = ["fast", "precise"] if args.mode == "both" else [args.mode]
     for mode in modes:
+        hertz = model.sine_frequency_hz(mode, SINE_PERIODS, SINE_CONVERSIONS)
+        print(f"model: {mode}, a {SINE_AMPLITUDE_V} V sine of {hertz:.1f} Hz, {SINE_PERIODS} periods in "
+              f"{SINE_CONVERSIONS} conversions; noise terms are .noise estimates", file=sys.stderr)
         for dwa in (True, False):
             record = model.sine_record(params, mode, SINE_AMPLITUDE_V, SINE_PERIODS, SINE_CONVERSIONS, dwa)
             sndr = model.sndr_db(record, SINE_PERIODS)

@@ -464,23 +464,10 @@ def main():
     args = parser.parse_args()
 
     # take the corner from signoff, or make one for a hand run
-    if "SIGNOFF_HEADER" in os.environ:
-        run_dir = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        env = dict(os.environ)
-    else:
-        sys.path.insert(0, str(ROOT / "scripts"))
-        sys.path.insert(0, str(ROOT / "benches"))
-        import ngrun
-        from convert import leaf_netlist
-        run_dir = (args.dir or ROOT / "build" / "model_noise" / args.corner).resolve()
-        run_dir.mkdir(parents=True, exist_ok=True)
-        text, corner = ngrun.header(args.corner)
-        header = run_dir / "header.spice"
-        header.write_text(text)
-        netlist = args.netlist.resolve() if args.netlist else leaf_netlist(run_dir)
-        env = ngrun.environment(run_dir, args.corner, corner)
+    sys.path.insert(0, str(ROOT / "benches"))
+    from model import corner_inputs
+    header, netlist, run_dir, env = corner_inputs(
+        args.corner, args.dir or ROOT / "build" / "model_noise" / args.corner, args.netlist)
 
     try:
         estimates = noise_estimates(header, netlist, run_dir, env)

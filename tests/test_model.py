@@ -155,3 +155,8 @@ def test_modulator_refuses_wrong_sizes():
         model.Modulator(model.Parameters(units=(1.0,) * 6))
     with pytest.raises(ValueError):
         model.Modulator(model.Parameters(thresholds=(0.0,) * 8))
+
+
+def test_sine_frequency_follows_the_conversion_rate():
+    assert model.sine_frequency_hz("fast") == pytest.approx(17 * 6.144e6 / (66 * 1024))
+    assert model.sine_frequency_hz("precise") == pytest.approx(17 * 6.144e6 / (258 * 1024))
