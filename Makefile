@@ -12,7 +12,7 @@ SHIM := /usr/local/share/ngspice/scripts/src
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ota cmfb int1_switches int1_caps int1
 
-.PHONY: all setup cosim lint convert model logic cases flow datasheet bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
+.PHONY: all setup cosim lint convert model logic cases flow datasheet crossings bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
 
 all: cosim
 
@@ -55,6 +55,10 @@ cases: setup
 # the logic through the stock OpenROAD flow, in build/flow
 flow:
 	flow/run.sh
+
+# the block benches at the crossed corners of doc/crossings.rst
+crossings: setup
+	$(PYTHON) scripts/crossings.py
 
 bench: setup $(COSIM)
 	signoff sim signoff/nowel_tally.toml $(BENCH) --corner $(CORNER)

@@ -80,13 +80,15 @@ xcl1n x1n 0 cap_cmim w=11.55u l=11.55u
 .nodeset v(xint1.xota.nsink)=0.83 v(xint1.xota.ncasc)=1.28 v(xint1.xota.folda)=0.41 v(xint1.xota.foldb)=0.41
 .nodeset v(xint1.xota.ya)=0.77 v(xint1.xota.yb)=0.77 v(xint1.xota.xa)={vdd-0.77} v(xint1.xota.xb)={vdd-0.77}
 .nodeset v(xint1.xota.psa)={vdd-0.3} v(xint1.xota.psb)={vdd-0.3}
-* The same guesses under the names of the extracted int1, which is flat
+* The same guesses under the names of the extracted int1, which is flat. They
+* are plain numbers (at VDDA 3.3 V) because ngspice stops on a guess with an
+* expression when its node is missing, as these are in the schematic.
 .nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota_tail)=2.28
-.nodeset v(xint1.xota_pbias)={vdd-0.9} v(xint1.xota_pcasc)={vdd-1.3} v(xint1.xota_pcm)={vdd-0.89}
-.nodeset v(xint1.xota_abp)={vdd-1.95} v(xint1.xota_abp1)={vdd-0.77} v(xint1.xota_abn)=1.66 v(xint1.xota_abn1)=0.78
+.nodeset v(xint1.xota_pbias)=2.4 v(xint1.xota_pcasc)=2.0 v(xint1.xota_pcm)=2.41
+.nodeset v(xint1.xota_abp)=1.35 v(xint1.xota_abp1)=2.53 v(xint1.xota_abn)=1.66 v(xint1.xota_abn1)=0.78
 .nodeset v(xint1.xota_nsink)=0.83 v(xint1.xota_ncasc)=1.28 v(xint1.xota_folda)=0.41 v(xint1.xota_foldb)=0.41
-.nodeset v(xint1.xota_ya)=0.77 v(xint1.xota_yb)=0.77 v(xint1.xota_xa)={vdd-0.77} v(xint1.xota_xb)={vdd-0.77}
-.nodeset v(xint1.xota_psa)={vdd-0.3} v(xint1.xota_psb)={vdd-0.3}
+.nodeset v(xint1.xota_ya)=0.77 v(xint1.xota_yb)=0.77 v(xint1.xota_xa)=2.53 v(xint1.xota_xb)=2.53
+.nodeset v(xint1.xota_psa)=3.0 v(xint1.xota_psb)=3.0
 
 .control
 set num_threads=1

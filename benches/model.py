@@ -21,7 +21,17 @@ from nowel_tally import model  # noqa: E402
 from nowel_tally.measure import MeasureError, read_wrdata  # noqa: E402
 
 PERIOD_NS = 1e3 / 6.144
-FIRST_EDGE_NS = 20.0
+# The supplies ramp in 100 ns, the power-up tie is released at 140 ns and CLK
+# starts at 150 ns. With the tie held while CLK ran, as in the converter's own
+# power-up (the convert bench's), both integrators sat at ground at ff_cold,
+# the comparators' kickback pushed the adder plates below ground, and these
+# runs stopped with a timestep too small. The first integrator still falls to
+# ground in the reset cycles, but it is back at the common mode in the last
+# one, before rst is released (doc/design_notes.rst, "Loop filter runs that
+# stopped at ff_cold").
+RAMP_NS = 100.0
+TIE_RELEASE_NS = 140.0
+FIRST_EDGE_NS = 150.0
 RESET_CYCLES = 5
 STEP_CYCLES = 16
 SELECT_AT_NS = 20.0
@@ -76,17 +86,17 @@ def step_deck(header, netlist, vin, masks, setting=None):
 
 .param tclk={PERIOD_NS:.4f}n edge={EDGE_NS}n
 
-* supplies, and references and input with the converter's source resistances
-vdda vdda 0 {{vdd}}
-vrefps vrefps 0 2.0
+* supplies, references and input, ramped from zero, with the converter's source resistances
+vdda vdda 0 pwl(0 0 {RAMP_NS}n {{vdd}})
+vrefps vrefps 0 pwl(0 0 {RAMP_NS}n 2.0)
 rrefp vrefps vrefp {REFERENCE_OHMS}
-vrefns vrefns 0 1.0
+vrefns vrefns 0 pwl(0 0 {RAMP_NS}n 1.0)
 rrefn vrefns vrefn {REFERENCE_OHMS}
-vcms vcms 0 1.5
+vcms vcms 0 pwl(0 0 {RAMP_NS}n 1.5)
 rcm vcms vcm {REFERENCE_OHMS}
-vinps vinps 0 {1.5 + vin / 2:.6f}
+vinps vinps 0 pwl(0 0 {RAMP_NS}n {1.5 + vin / 2:.6f})
 rinp vinps vinp {INPUT_OHMS}
-vinns vinns 0 {1.5 - vin / 2:.6f}
+vinns vinns 0 pwl(0 0 {RAMP_NS}n {1.5 - vin / 2:.6f})
 rinn vinns vinn {INPUT_OHMS}
 
 * bias current with the output resistance of a mirror
@@ -94,16 +104,16 @@ iib vdda ib dc 5u
 rib vdda ib 20meg
 
 * clock from a 50-ohm source through the converter's own level shifter and phase generator
-vddd vddd 0 {{vddd}}
+vddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})
 vclk clks 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n {{edge}} {{edge}} {{tclk/2-edge}} {{tclk}})
 rclk clks clk 50
 xlclk clk clk_hv clk_hvb vddd vdda 0 level_up
 xphase clk_hv p1 p1b p1d p1db p2 p2b p2d p2db pa pab strobe strobeb vdda 0 phase_gen
 
 * reset, released 1 ns after a clock rise, and the power-up tie
-vrst rsts 0 pwl(0 {{vdd}} {cycle_start_ns(RESET_CYCLES) + 1:.3f}n {{vdd}} {cycle_start_ns(RESET_CYCLES) + 1 + EDGE_NS:.3f}n 0)
+vrst rsts 0 pwl(0 0 {RAMP_NS}n {{vdd}} {cycle_start_ns(RESET_CYCLES) + 1:.3f}n {{vdd}} {cycle_start_ns(RESET_CYCLES) + 1 + EDGE_NS:.3f}n 0)
 rrst rsts rst 50
-vcmrst cmrsts 0 pwl(0 {{vdd}} {cycle_start_ns(2) + 1:.3f}n {{vdd}} {cycle_start_ns(2) + 1 + EDGE_NS:.3f}n 0)
+vcmrst cmrsts 0 pwl(0 0 {RAMP_NS}n {{vdd}} {TIE_RELEASE_NS}n {{vdd}} {TIE_RELEASE_NS + EDGE_NS}n 0)
 rcmrst cmrsts cmrst 50
 
 * selects of each cycle

@@ -47,41 +47,46 @@ of ``signoff run``.
      - wcs
      - fast transistors with large capacitors and high rppd
 
-Running a crossing
-------------------
+Running the crossings
+---------------------
 
 A crossing is not a corner of ``signoff/nowel_tally.limits.toml``, so
 ``signoff sim`` can reach only the first of them (``--corner ss_cold --at
-vdd=3.6``). For the others, give the header function of ``scripts/ngrun.py``
-a corner of your own and run the deck behind it, exactly as ``ngrun.py`` does
-for a named corner::
+vdd=3.6``). ``scripts/crossings.py`` runs the eight block benches at all four
+crossings instead::
 
-    import sys
-    sys.path.insert(0, "scripts")
-    import ngrun
+    python3 scripts/crossings.py
+    python3 scripts/crossings.py --crossing ff_hot_lv --bench ota2_loop
 
-    corner = {"process": "ff", "vdd": 3.0, "temp": 85,
-              "res": "bcs", "cap": "bcs", "hbt": "bcs", "params": {"vddd": 1.08}}
-    text, corner = ngrun.header("ff_hot_lv", corner)
+Each bench is run as ``signoff/nowel_tally.toml`` configures it, with its own
+deck and post script, on the schematic cells that the deck includes. The
+script writes the crossing's header with ``ngrun.header``, makes the deck's
+``.include`` paths absolute with ``ngrun.absolute_includes``, runs ``ngspice
+-b`` in an environment from ``ngrun.environment`` and then runs the post
+script from the project root in the same environment. At most two ngspice
+processes run at a time (``--jobs 1`` for one). Every run has its own folder,
+``build/crossings/CROSSING/BENCH``, with the deck, the ngspice log and the
+post script's log.
 
-Write the deck's title line, then ``text``, then the rest of the deck with its
-``.include`` paths made absolute (``ngrun.absolute_includes``), run
-``ngspice -b`` in an environment from ``ngrun.environment``, and then run the
-bench's post script, if it has one, from the project root with the same
-environment.
-
-These runs were made before the first OTA was resized for offset, before the
-phase generator's enable nodes got their capacitors and the comparators'
-latch nodes their wire loads, and before the second integrator's reset
-switches were widened. They were not rerun after those changes. The two cases
-kept as rows of the sign-off configuration (the level shifter at ss_cold_hv
-and the second OTA at ff_hot_lv) are measured again in every CI run. With the
-wider reset switches the second OTA has 57.0 degrees at ff_hot_lv
-(``signoff sim signoff/nowel_tally.toml ota2_loop --corner ff_cold --at
-temp=85 --at vdd=3.0``).
+The script prints a table of the figures against their limits and writes
+every figure, the CPU time of each run and the misses to
+``build/crossings/crossings.json``. A run counts as failed when ngspice or the
+post script exits with an error, when the log holds an error, a failed
+measure that the bench does not list in ``may_fail``, or no analysis at the
+crossing's temperature, and when a figure of the table is missing. The exit
+code is 1 for any failed run, 2 when every run gave its figures but one
+misses a judged limit, and 0 otherwise.
 
 Results
 -------
+
+The table comes from one run of ``scripts/crossings.py`` on the circuits as
+they are now, that is with the first OTA resized for offset, the phase
+generator's enable nodes with their capacitors, the comparators' latch nodes
+with their wire loads and the second integrator's wider reset switches. All
+32 runs gave their figures, and no figure misses a spec or row limit. The two
+cases kept as rows of the sign-off configuration (the level shifter at
+ss_cold_hv and the second OTA at ff_hot_lv) are also measured in every CI run.
 
 Every figure comes from the schematic. A limit marked "spec" is a row of the
 specification, "budget" is a block budget of the architecture, and
@@ -116,13 +121,13 @@ one at a crossing is noted but is not a miss.
    * - phase_gen
      - nonoverlap_ns
      - about 3 (budget), at least 1.0 (row)
-     - 1.59
-     - 2.36
-     - 1.85
-     - 1.38
+     - 1.70
+     - 2.19
+     - 1.84
+     - 1.39
    * - phase_gen
      - strobe_to_pa_ns
-     - at least 15 (budget)
+     - at least 15 (row)
      - 22.4
      - 29.3
      - 23.6
@@ -130,10 +135,10 @@ one at a crossing is noted but is not a miss.
    * - phase_gen
      - current_ua
      - 150 with the shifters and drivers (budget)
-     - 35.8
-     - 28.4
-     - 25.2
-     - 37.6
+     - 36.4
+     - 28.6
+     - 25.5
+     - 38.3
    * - level_up
      - rise_ns
      - at most 2.5 (row)
@@ -157,18 +162,18 @@ one at a crossing is noted but is not a miss.
      - 1
    * - comparator
      - decision_ns
-     - at most 10 (budget)
-     - 4.15
-     - 2.74
-     - 3.82
-     - 1.73
+     - at most 10 (row)
+     - 4.21
+     - 2.78
+     - 3.86
+     - 1.78
    * - comparator
      - current_ua
      - 14.3, a seventh of 100 (budget)
-     - 11.7
-     - 12.2
-     - 11.4
-     - 11.9
+     - 11.8
+     - 12.3
+     - 11.5
+     - 12.0
    * - quantizer
      - code_errors
      - 0 (row)
@@ -180,8 +185,8 @@ one at a crossing is noted but is not a miss.
      - threshold_scale
      - 0.9 to 1.1 (row)
      - 0.959
-     - 1.044
-     - 1.041
+     - 1.04
+     - 1.04
      - 0.971
    * - quantizer
      - ladder_ua
@@ -193,77 +198,96 @@ one at a crossing is noted but is not a miss.
    * - ota_loop
      - dm_pm_deg
      - at least 55 (spec)
-     - 76.6
-     - 59.1
-     - 67.3
-     - 78.5
+     - 77.1
+     - 57.6
+     - 66.5
+     - 78.6
    * - ota_loop
      - cm_pm_deg
      - at least 45 (spec)
-     - 77.6
-     - 71.8
-     - 74.0
-     - 77.9
+     - 73.4
+     - 65.6
+     - 68.0
+     - 73.6
    * - ota2_loop
      - dm_pm_deg
      - at least 55 (spec)
-     - 71.0
-     - **54.1 (miss)**
-     - 61.5
-     - 73.3
+     - 75.6
+     - 57.0
+     - 64.7
+     - 77.7
    * - ota2_loop
      - cm_pm_deg
      - at least 45 (spec)
-     - 80.3
-     - 73.8
-     - 76.4
-     - 80.3
+     - 80.0
+     - 73.3
+     - 76.0
+     - 80.0
    * - settle
      - time_ns
      - at most 60 (spec)
-     - 31.4
-     - 18.5
-     - 22.3
-     - 30.3
+     - 34.4
+     - 23.1
+     - 24.8
+     - 34.3
 
-At the sign-off corners the same benches give a non-overlap of 1.32 ns
-(ff_cold) to 2.81 ns (ss_hot), a threshold scale of 0.967 (ss_hot) to 1.043
-(ff_cold) and a level shifter fall delay of 0.687 ns (ff_cold) to 1.95 ns
-(ss_hot). The comparator's offset figure is 0 within 0.001 mV at every
-corner, because these runs draw no mismatch. With the offset row,
-``signoff sim`` ran 20 mismatch samples at tt, whose offset figures have a
-standard deviation of 2.90 mV and a mean of 0.00 mV.
+The same benches, run by hand through ``scripts/ngrun.py`` at the sign-off
+corners, give a non-overlap of 1.25 ns (ff_cold) to 2.96 ns (ss_hot), an
+adder reset delay of 15.7 ns (ff_cold) to 41.9 ns (ss_hot), a threshold
+scale of 0.967 (ss_hot) to 1.043 (ff_cold) and a level shifter fall delay of
+0.687 ns (ff_cold) to 1.95 ns (ss_hot). The comparator's offset figure is 0
+within 0.001 mV at every crossing, because these runs draw no mismatch. The
+20 mismatch samples of the offset row at tt (a standard deviation of 2.90 mV
+and a mean of 0.00 mV) come from a ``signoff sim`` run made before the latch
+nodes got their wire loads, and were not repeated here.
 
 Findings
 --------
 
 Second OTA phase margin at ff_hot_lv
-   ota2_loop gives 54.1 degrees at ff, 85 C, VDDA 3.0 V, below the 55 degree
-   row. The worst case is reset in phi2, where the reset switch across Cf2
-   (1/0.45 um NMOS with a 2/0.4 um PMOS) is in the feedback path. Hot and at
-   3.0 V the switch is at its most resistive while the ff OTA has its highest
-   unity-gain frequency (52 MHz), so the switch adds most phase lag here. The
-   same bench with both reset switches four times wider gave 57.0 degrees at
-   this crossing. The fix belongs to int2_switches and must be rerun at every
-   corner, and the case should stay as a row (ota2_phase_margin at ff_cold
-   with ``at = {temp = 85, vdd = 3.0}``) or be listed as pending.
+   Before the second integrator's reset switches were widened, ota2_loop gave
+   54.1 degrees at ff, 85 C, VDDA 3.0 V, below the 55 degree row. The worst
+   case is reset in phi2, where the reset switch across Cf2 is in the
+   feedback path. Hot and at 3.0 V the switch is at its most resistive while
+   the ff OTA has its highest unity-gain frequency, so the switch adds most
+   phase lag here. With the wider switches the margin is 57.0 degrees at
+   59.7 MHz, and the case stays as the row ota2_phase_margin_ff_hot (ff_cold
+   with ``at = {temp = 85, vdd = 3.0}``).
 
 First OTA phase margin at ff_hot_lv
-   ota_loop gives 59.1 degrees, also in reset during phi2. The row holds, but
-   this is the lowest margin of the first OTA at any corner or crossing.
+   ota_loop gives 57.7 degrees at ff_hot_lv, again in reset during phi2, at
+   51.8 MHz. The row holds by 2.7 degrees, less than the 4.1 degrees that it
+   had before the OTA was resized for offset, and this is the lowest margin
+   of the first OTA at any crossing. No sign-off row holds this case, so it
+   must be checked again after any change to the first OTA or its reset
+   switches.
+
+Adder reset delay at ff_cold
+   The phase generator gives 15.7 ns from the comparator strobe to pa at
+   ff_cold, 0.7 ns above the row's 15 ns. The crossings give 18.8 to 29.3 ns,
+   so the sign-off corner ff_cold, which CI runs, is the case to watch.
 
 Non-overlap below the architecture's 3 ns
-   The phase generator gives 1.3 to 2.8 ns between a delayed phase's fall and
-   the other phase's rise, at every corner and crossing. The design notes set
-   this gap on purpose (1.3 ns at ff_cold, 1.9 ns at tt), while the
-   architecture still speaks of about 3 ns. A 10 to 90 % edge is 0.4 to
-   0.8 ns, so 1.0 ns is the row's limit. Either the architecture
-   text or the phase generator must change so that the two agree.
+   The phase generator gives 1.25 to 2.96 ns between a delayed phase's fall
+   and the other phase's rise, at every corner and crossing. The design notes
+   set this gap on purpose, while the architecture still speaks of about
+   3 ns. A 10 to 90 % edge is 0.4 to 0.6 ns at the crossings, so 1.0 ns is
+   the row's limit. Either the architecture text or the phase generator must
+   change so that the two agree.
 
 Ladder and bias currents with bcs passives
    With rppd at its low corner the ladder draws 54.6 to 55.6 uA, and the bias
    draws 64.6 uA at ff_hot_lv. Both budgets are for the power row at
    typical, which these crossings do not judge.
+
+Settle deck on the schematic
+   The settle deck's nodeset guesses under the extracted int1's flat names
+   (``xint1.xota_pbias``) stopped ngspice on the schematic with a ".nodeset
+   syntax error", because a guess on a missing node is skipped only when its
+   value is a plain number. Those guesses are now plain numbers (at VDDA
+   3.3 V) in ``benches/settle.sp`` and ``benches/int1_settle.sp``, and the
+   settling of the extracted int1 read the same as before at ss_hot and
+   ff_cold (51.09 and 46.7 ns).
 
 level_up bench start
    The first version of the level_up bench started from an operating point,
@@ -351,25 +375,64 @@ architecture gives no budget for it, and 0.9 to 1.1 moves the outer
 thresholds by at most 0.3 step, which the loop treats like quantization
 error.
 
-CPU time at tt, installed ngspice
-----------------------------------
+CPU time at the crossings
+-------------------------
+
+The CPU time of each run, ngspice and post script together, from the run of
+``scripts/crossings.py`` above with the installed ngspice and two runs at a
+time on a loaded machine. The 32 runs took 648 s of CPU and 331 s of wall
+time.
 
 .. list-table::
    :header-rows: 1
 
    * - Bench
-     - CPU
+     - ss_cold_hv
+     - ff_hot_lv
+     - ss_cold_bcs
+     - ff_cold_wcs
    * - bias_startup
-     - 1.2 s
+     - 0.8 s
+     - 0.8 s
+     - 0.8 s
+     - 0.8 s
    * - phase_gen
-     - 9.3 s
+     - 8.0 s
+     - 7.8 s
+     - 7.8 s
+     - 8.4 s
    * - level_up
-     - 14.5 s
+     - 13.5 s
+     - 14.4 s
+     - 13.9 s
+     - 14.2 s
    * - comparator
-     - 16.8 s (the offset sweep adds about 4 s)
+     - 14.4 s
+     - 15.9 s
+     - 14.7 s
+     - 16.5 s
    * - quantizer
-     - 68.9 s
-   * - ota_loop, ota2_loop
-     - 2.4 s, 0.8 s
+     - 84.3 s
+     - 65.3 s
+     - 89.1 s
+     - 79.4 s
+   * - ota_loop
+     - 4.8 s
+     - 2.5 s
+     - 2.9 s
+     - 3.0 s
+   * - ota2_loop
+     - 0.9 s
+     - 0.8 s
+     - 0.9 s
+     - 0.9 s
    * - settle
-     - 30.0 s
+     - 50.3 s
+     - 27.2 s
+     - 46.3 s
+     - 36.3 s
+   * - all eight
+     - 177 s
+     - 135 s
+     - 177 s
+     - 160 s

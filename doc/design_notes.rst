@@ -259,6 +259,20 @@ vbcm disturbed by the refresh caps
    replica diode's node to -0.7 V. A 0.5 pF cap (0.25 pF in cmfb2) now holds
    vbcm.
 
+Integrators at a rail during the power-up tie
+   The convert bench at tt (fast, 0 V, a hand run of the sweep's deck that
+   saved the integrator outputs) shows both integrators' outputs at 3.3 V
+   from the first clock edge until CM_RST falls, and back at the common mode
+   within one cycle after it; the model's loop-filter runs show them at
+   ground at ff_cold. So the tie of about 200 kohm does not hold the common
+   mode at tt either, contrary to the first runs under "CMFB start". It
+   holds cmc at vbcm while the refresh caps amount to about 1.6 Mohm at
+   6.144 MHz, so the switched-capacitor loop is too weak to hold the common
+   mode while the tie is on. CM_RST falls about five cycles before the first
+   integration cycle (1.35 against 2.2 us in that run), so no conversion sees
+   it, and it was left as it is; a tie that lets the common-mode loop work
+   would need a change to the drawn cmfb.
+
 Drawn OTA phase margin
    The first drawing cost 15 degrees at tt (61.5 to 46.7) through long
    interleaved tracks on the folding and class-AB nodes. The non-critical
@@ -431,6 +445,29 @@ Noise of DC paths
    A 1 Gohm resistor across Cf, which gives the .noise operating point a DC
    path, added its own kT/Cf below 100 Hz. Every such resistor has
    ``noisy=0``.
+
+Loop filter runs that stopped at ff_cold
+   In CI the model's loop-filter run at 0 V and ff_cold stopped with a
+   timestep too small under all three of its settings, in the model bench and
+   in the convert bench alike, and a hand run of the same bench did the same.
+   The runs started from zero with the supplies switched on at once and CLK
+   20 ns later, and stopped at 186, 512 and 674 ns, in the reset cycles, with
+   "trouble with node vrefp". A run of the stopped deck that saved every node
+   showed why: held by the power-up tie with CLK stopped, both integrators'
+   common mode has no loop, and their outputs drift to ground within 200 ns
+   at ff_cold; the comparators' kickback at each strobe then pushes the
+   adder plates to -0.23 V, and the run stopped on such a strobe. A ramp of
+   100 ns and CLK 0.4 us later, as in the convert bench, left two of the
+   three runs stopping (666 and 992 ns, again on strobes with the outputs at
+   ground). The runs now release the tie at 140 ns and start CLK at 150 ns.
+   The first integrator still falls to ground within two cycles, but it
+   comes back to the common mode in the last of the five reset cycles, before
+   rst is released, so every fitted step starts from the common mode. At ff_cold
+   none of the three runs then stopped, and the fitted gain error moved from
+   0.3183 to 0.3161 %, the offset from -0.503 to -0.500 mV and the SNDR by
+   under 0.01 dB (hand runs of ``signoff sim ... model --corner ff_cold`` on
+   the extracted int1). A run that still stops is run again under a setting
+   no looser, as before.
 
 Logic testbench and flow
 ------------------------

@@ -60,7 +60,11 @@ N integration cycles.
 
 Hold RST_N low while VDDA and VDDD ramp, and start CLK once they are in range.
 While the logic is in reset, CM_RST ties both integrators' common-mode control
-to its replica level, so the common-mode loops start from a defined state.
+to its replica level, so that the capacitors of the common-mode loops start
+charged. The integrator outputs sit at a rail while the tie is on and come
+back to the common mode within a cycle of its release, about five cycles
+before the first integration cycle (`doc/design_notes.rst`, "Integrators at a
+rail during the power-up tie").
 A single START pulse gives one result: DATA loads with VALID two rises after
 the last integration cycle, and BUSY falls at that rise.
 
@@ -134,7 +138,13 @@ the counted code. CORNER is any corner of `signoff/nowel_tally.limits.toml`
 |---|---|
 | `make cosim` | builds the logic for d_cosim with vlnggen |
 | `make convert` | one conversion of VIN at CORNER, schematic |
-| `make test` | pytest: measurement code, event reading, the logic testbench in Icarus |
+| `make model MODE=precise CORNER=tt` | the model's parameters from block runs at CORNER (schematic), then its SNDR with and without DWA |
+| `make logic` | the self-checking logic testbench and the reset test in Icarus |
+| `make cases` | writes the logic testbench's code sequences from the model into `tests/cases/` |
+| `make flow` | the logic through the kit's stock OpenROAD flow, in `build/flow` |
+| `make datasheet SIGNOFF_DIR=build/signoff` | `doc/datasheet.rst` and its plots from a whole sign-off run and the recorded runs |
+| `make crossings` | the block benches at the crossed corners of `doc/crossings.rst` |
+| `make test` | pytest: measurement code, the model, the benches' fits, the logic testbench in Icarus, the flow's report reading, the datasheet |
 | `make layout` | draws ota, cmfb, int1_switches, int1_caps and int1 into `build/gds` |
 | `make plot` | renders the drawn int1 to `doc/int1.png` |
 | `make bench BENCH=settle CORNER=tt` | one sign-off bench at one corner |
