@@ -10,7 +10,10 @@ First integrator settling after a full DAC step
 
 * Clock period, and time zero placed 40 ns into phi1 of the first cycle
 .param tclk=162.76n tlead=40n edge=0.2n
-.param resets=3
+* Six reset cycles: with three, the common-mode transient left by the
+* power-up tie reached the measured step, and the settling time moved by
+* 0.7 ns with the operating-point guesses (doc/design_notes.rst)
+.param resets=6
 
 * Supplies and references through 50 ohm
 vdda vdda 0 {vdd}
@@ -83,22 +86,14 @@ xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
 
-* Start the operating point near the working bias
+* Start the operating point near the working bias (signoff gives these guesses
+* the flat names of the extracted int1 when it simulates the drawn cell)
 .nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota.tail)=2.28
 .nodeset v(xint1.xota.pbias)={vdd-0.9} v(xint1.xota.pcasc)={vdd-1.3} v(xint1.xota.pcm)={vdd-0.89}
 .nodeset v(xint1.xota.abp)={vdd-1.95} v(xint1.xota.abp1)={vdd-0.77} v(xint1.xota.abn)=1.66 v(xint1.xota.abn1)=0.78
 .nodeset v(xint1.xota.nsink)=0.83 v(xint1.xota.ncasc)=1.28 v(xint1.xota.folda)=0.41 v(xint1.xota.foldb)=0.41
 .nodeset v(xint1.xota.ya)=0.77 v(xint1.xota.yb)=0.77 v(xint1.xota.xa)={vdd-0.77} v(xint1.xota.xb)={vdd-0.77}
 .nodeset v(xint1.xota.psa)={vdd-0.3} v(xint1.xota.psb)={vdd-0.3}
-* The same guesses under the names of the extracted int1, which is flat. They
-* are plain numbers (at VDDA 3.3 V) because ngspice stops on a guess with an
-* expression when its node is missing, as these are in the schematic.
-.nodeset v(xint1.vbcm)=0.83 v(ib)=0.92 v(xint1.xota_tail)=2.28
-.nodeset v(xint1.xota_pbias)=2.4 v(xint1.xota_pcasc)=2.0 v(xint1.xota_pcm)=2.41
-.nodeset v(xint1.xota_abp)=1.35 v(xint1.xota_abp1)=2.53 v(xint1.xota_abn)=1.66 v(xint1.xota_abn1)=0.78
-.nodeset v(xint1.xota_nsink)=0.83 v(xint1.xota_ncasc)=1.28 v(xint1.xota_folda)=0.41 v(xint1.xota_foldb)=0.41
-.nodeset v(xint1.xota_ya)=0.77 v(xint1.xota_yb)=0.77 v(xint1.xota_xa)=2.53 v(xint1.xota_xb)=2.53
-.nodeset v(xint1.xota_psa)=3.0 v(xint1.xota_psb)=3.0
 
 .control
 set num_threads=1
@@ -107,7 +102,7 @@ option method=gear reltol=1e-5
 save x1p x1n p2
 
 * Run the reset cycles, then one phi1 at 0 V and one phi2 with code 7
-tran 0.1n 612n
+tran 0.1n 1101n
 echo "settle: transient done"
 
 let x1 = v(x1p) - v(x1n)

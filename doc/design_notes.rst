@@ -115,6 +115,11 @@ Transients that stop
    with the model's NaN as its reason. In CI the same transients stop every
    time: all three at ff_cold, 0.8 V at ss_cold (9.48 us) and 0.8 V at tt
    (0.83 us), and each ran through on Gear.
+   In the sweep and mismatch records of a later version the twelve stops fell
+   between 1.6 and 12.2 us, after the integrators were back at the common
+   mode, and none while the power-up tie held them at a rail (see
+   "Integrators at a rail during the power-up tie"), so a change to the tie
+   would not remove them.
 
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's
@@ -272,6 +277,18 @@ Integrators at a rail during the power-up tie
    integration cycle (1.35 against 2.2 us in that run), so no conversion sees
    it, and it was left as it is; a tie that lets the common-mode loop work
    would need a change to the drawn cmfb.
+
+Settling that moved with the operating-point guesses
+   The drawn int1's settling at ss_hot read 51.13 ns with the operating-point
+   guesses written as VDDA less a drop and 51.85 ns with the same guesses as
+   numbers for VDDA 3.3 V, so the figure hung on which operating point the
+   run started from. The settle decks released the power-up tie after the
+   first cycle and measured the step after three reset cycles, while the
+   common-mode transient that the tie leaves (see above) had not died out.
+   With six reset cycles both sets of guesses give 51.67 and 51.68 ns (hand
+   runs of the extracted deck at ss_hot), and both settle decks now run six.
+   The guesses under the extracted cell's flat names were dropped, because
+   signoff gives the hierarchical guesses those names itself.
 
 Drawn OTA phase margin
    The first drawing cost 15 degrees at tt (61.5 to 46.7) through long

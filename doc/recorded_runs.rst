@@ -97,8 +97,10 @@ Without KLU the present transient takes 0.95 times as long as the one before.
 Its record is 0.2 us longer: the clock now starts at 0.5 us and the conversion
 at the eighth clock rise, where it started at the tenth rise from 20 ns. The KLU
 run met the PSP NaN described in ``doc/design_notes.rst``, so its time is not
-comparable. The input sweep below ran with KLU in the same run: its tt
-transients that ran through on the first setting took 409 to 477 s.
+comparable. The input sweep of that time ran with KLU in the same run: its
+tt transients that ran through on the first setting took 409 to 477 s. The
+input sweep recorded below is a later run, whose CPU times are not comparable
+with these.
 
 Conversion of +0.4 V at tt
 --------------------------
@@ -169,6 +171,50 @@ The block benches at the crossings of the specification's ranges are recorded
 in ``doc/crossings.rst``. The level shifter's case and the second OTA's case
 are rows of the sign-off configuration, so CI measures them in every run.
 
+Behavioural model by hand
+-------------------------
+
+``make model MODE=precise`` (tt) on a clean clone of commit 490f72e, with
+every block as a schematic, ran the three open-loop loop-filter runs and the
+two .noise decks in 9 min 33 s of wall time and 6 min 42 s of user CPU,
+ngspice's included, while CI ran on the same machine. It printed:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - b1, input_gain, leak1
+     - 0.503992, 1.00227, 0.998188
+   * - b2, leak2
+     - 1.00111, 1.00435
+   * - adder_x1, adder_x2 (weights over the input's)
+     - 3.97405, 1.9899
+   * - thresholds (over the adder's scale)
+     - -0.8645 -0.5763 -0.2881 +0.0001 +0.2884 +0.5766 +0.8647
+   * - int1_noise_uv, comparator_noise_uv (.noise estimates)
+     - 269.77, 352.57
+   * - unit_sigma_pct (kit's cap_cmim at 66.7 um2)
+     - 0.1225
+   * - sndr_precise_db with DWA, without DWA
+     - 88.866, 70.093
+   * - gain_error_pct, offset_mv
+     - 0.2273, -0.0024
+   * - retried_runs
+     - 0
+
+The sine is 0.9 V at 395.3 Hz, 17 periods in 1,024 precise conversions. The
+sign-off's model bench runs the same fits on the extracted int1 at each
+corner; its figures are in the datasheet.
+
+Drawn cells by hand
+-------------------
+
+``make layout`` on the same clean clone drew ota, cmfb, int1_switches,
+int1_caps and int1 into ``build/gds`` in 54 s of wall time with no error in
+Magic's logs. DRC and LVS of these cells are checks of ``signoff/int1.toml``,
+run by CI.
+
 .. sweep start
 Input sweep
 -----------
@@ -190,137 +236,137 @@ schematic with the installed ngspice. Code error is (result - input) / 2 V.
      - -0.951986
      - -0.0993
      - 0
-     - 409
+     - 272
    * - tt
      - -0.76
      - -0.761751
      - -0.0875
      - 0
-     - 434
+     - 305
    * - tt
      - -0.57
      - -0.571285
      - -0.0643
      - 0
-     - 715
+     - 503
    * - tt
      - -0.38
      - -0.380863
      - -0.0432
      - 0
-     - 1070
+     - 743
    * - tt
      - -0.19
      - -0.190422
      - -0.0211
      - 0
-     - 981
+     - 696
    * - tt
      - +0.00
      - -0.000031
      - -0.0016
      - 0
-     - 1078
+     - 735
    * - tt
      - +0.19
      - +0.190428
      - +0.0214
      - 0
-     - 477
+     - 335
    * - tt
      - +0.38
      - +0.380869
      - +0.0434
      - 0
-     - 463
+     - 331
    * - tt
      - +0.57
      - +0.571297
      - +0.0648
      - 0
-     - 458
+     - 346
    * - tt
      - +0.76
      - +0.761751
      - +0.0875
      - 0
-     - 441
+     - 334
    * - tt
      - +0.95
      - +0.951986
      - +0.0993
      - 0
-     - 406
+     - 307
    * - ss_cold
      - -0.95
      - -0.951717
      - -0.0859
      - 0
-     - 961
+     - 766
    * - ss_cold
      - -0.76
      - -0.761464
      - -0.0732
      - 0
-     - 413
+     - 321
    * - ss_cold
      - -0.57
      - -0.571123
      - -0.0562
      - 0
-     - 428
+     - 336
    * - ss_cold
      - -0.38
      - -0.380744
      - -0.0372
      - 0
-     - 1023
+     - 888
    * - ss_cold
      - -0.19
      - -0.190372
      - -0.0186
      - 0
-     - 458
+     - 386
    * - ss_cold
      - +0.00
      - +0.000000
      - +0.0000
      - 0
-     - 474
+     - 371
    * - ss_cold
      - +0.19
      - +0.190397
      - +0.0198
      - 0
-     - 814
+     - 668
    * - ss_cold
      - +0.38
      - +0.380732
      - +0.0366
      - 0
-     - 469
+     - 347
    * - ss_cold
      - +0.57
      - +0.571116
      - +0.0558
      - 0
-     - 473
+     - 378
    * - ss_cold
      - +0.76
      - +0.761451
      - +0.0725
      - 0
-     - 457
+     - 421
    * - ss_cold
      - +0.95
      - +0.951717
      - +0.0859
      - 0
-     - 412
+     - 373
 
-The transients of tt -0.57 V, tt -0.38 V, tt -0.19 V, tt +0.00 V, ss_cold -0.95 V, ss_cold -0.38 V, ss_cold +0.19 V stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
+The transients of tt -0.57 V, tt -0.38 V, tt -0.19 V, tt +0.00 V, ss_cold -0.95 V, ss_cold -0.38 V and ss_cold +0.19 V stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
 
-The runs were started by ``make sweep``, and the seven ss_cold runs from -0.38 V up, which that command left unfinished to give the machine to CI, were finished afterwards with the same command lines, one transient each.
+The 22 runs were made by ``make sweep JOBS=3`` on a clean clone of commit b459d87, beside ``make mc JOBS=3``; the circuit, the convert bench and the logic are the same in the commit that records them. Every code and disagreement count is the same as in the record before, made with the same circuit in an earlier session; the CPU times differ from that record's, and CPU times are compared here only when they were measured side by side.
 
 .. sweep end
 
@@ -341,88 +387,88 @@ sample N with seed N, from the schematic with the installed ngspice.
    * - 1
      - +0.574
      - 0
-     - 458
+     - 321
    * - 2
      - +1.467
      - 0
-     - 924
+     - 655
    * - 3
      - +2.572
      - 0
-     - 970
+     - 688
    * - 4
      - -3.103
      - 0
-     - 433
+     - 318
    * - 5
      - +0.362
      - 0
-     - 462
+     - 344
    * - 6
      - +1.230
      - 0
-     - 484
+     - 344
    * - 7
      - -0.144
      - 0
-     - 490
+     - 349
    * - 8
      - -1.449
      - 0
-     - 487
+     - 346
    * - 9
      - -1.498
      - 0
-     - 757
+     - 557
    * - 10
      - +1.186
      - 0
-     - 968
+     - 704
    * - 11
      - +1.873
      - 0
-     - 454
+     - 353
    * - 12
      - +2.154
      - 0
-     - 436
+     - 324
    * - 13
      - -2.310
      - 0
-     - 435
+     - 332
    * - 14
      - +0.656
      - 0
-     - 445
+     - 347
    * - 15
      - +1.573
      - 0
-     - 429
+     - 363
    * - 16
      - -3.122
      - 0
-     - 446
+     - 374
    * - 17
      - -1.798
      - 0
-     - 777
+     - 649
    * - 18
      - -0.100
      - 0
-     - 478
+     - 342
    * - 19
      - -1.224
      - 0
-     - 469
+     - 363
    * - 20
      - -0.162
      - 0
-     - 460
+     - 362
 
 20 of 20 samples gave a figure: mean -0.06 mV, sigma 1.73 mV, abs(mean) + 3 sigma 5.26 mV.
 
-The transients of sample 2, sample 3, sample 9, sample 10, sample 17 stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
+The transients of samples 2, 3, 9, 10 and 17 stopped with a timestep too small under the first setting and ran through on a retry (Gear with a 1 ns largest step, or XSPICE's own trtol), and their CPU time holds both runs.
 
-Samples 17 to 20 were finished afterwards with the same command lines, after ``make mc`` had left them unfinished to give the machine to CI. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
+These samples were run by ``make mc JOBS=3`` on a clean clone of commit b459d87, beside ``make sweep JOBS=3``; the circuit, the convert bench and the logic are the same in the commit that records them. Every offset is the same as in the record before, made in an earlier session. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
 
 .. mc end

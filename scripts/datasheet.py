@@ -8,6 +8,7 @@ import datetime
 import json
 import math
 import re
+import subprocess
 import sys
 import time
 import tomllib
@@ -240,6 +241,13 @@ def read_statuses(path, rows):
     return statuses
 
 
+def checkout_commit(folder):
+    """The short commit of the git checkout that holds folder, or None outside one."""
+    result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
+                            capture_output=True, text=True)
+    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else None
+
+
 def read_report(path, config):
     try:
         report = json.loads(Path(path).read_text())
@@ -257,8 +265,9 @@ def read_report(path, config):
         if match:
             reasons[match.group(1)] = match.group(2)
     stamp = datetime.datetime.fromtimestamp(Path(path).stat().st_mtime, datetime.timezone.utc)
+    commit = checkout_commit(Path(path).parent)
     return {"verdict": verdict, "version": version, "reasons": reasons,
-            "run": f"{config} sign-off run of {stamp:%Y-%m-%d %H:%M} UTC",
+            "run": f"{config} sign-off run of {stamp:%Y-%m-%d %H:%M} UTC" + (f" on commit {commit}" if commit else ""),
             "detail": f"signoff {version}, verdict {verdict}"}
 
 
@@ -834,9 +843,11 @@ def document(facts):
     # conversion sequence
     add("Conversion sequence\n-------------------\n\n")
     add("Hold RST_N low while VDDA and VDDD ramp, and start CLK once both are in range. While the logic "
-        "is in reset, CM_RST ties both integrators' common-mode control to its replica level, so the "
-        "common-mode loops start from a defined state. RST_N, START and MODE pass through two-flop "
-        "synchronisers, so they may change at any time.\n\n")
+        "is in reset, CM_RST ties both integrators' common-mode control to its replica level, so that "
+        "the capacitors of the common-mode loops start charged. The integrator outputs sit at a rail "
+        "while the tie is on and are back at the common mode within a cycle of its release, about five "
+        "cycles before the first integration cycle (schematic, convert bench at tt). RST_N, START and "
+        "MODE pass through two-flop synchronisers, so they may change at any time.\n\n")
     add("A conversion is two reset cycles (R1 and R2, INT_RST high) followed by N integration cycles. "
         "BUSY rises with R1. The logic counts the code of each integration cycle at the next CLK rise. "
         "The rise that ends the last integration cycle counts its code, and DATA and DATA_MODE load at "

@@ -357,3 +357,21 @@ def test_model_run_that_stopped_is_unmeasured(datasheet, tmp_path):
     (tmp_path / "ss_hot" / "command.log").write_text("sndr_precise_db = 80.0\n")
     with pytest.raises(datasheet.DatasheetError, match="sndr_fast_db"):
         datasheet.model_figures(tmp_path, ["tt", "ss_hot"])
+
+
+def test_the_run_names_its_commit(datasheet, tmp_path):
+    import subprocess
+    repo = tmp_path / "clone"
+    repo.mkdir()
+    git = ["git", "-C", str(repo), "-c", "user.name=test", "-c", "user.email=test@example.com"]
+    subprocess.run(git + ["init", "-q"], check=True)
+    (repo / "a.txt").write_text("a\n")
+    subprocess.run(git + ["add", "a.txt"], check=True)
+    subprocess.run(git + ["commit", "-q", "-m", "a"], check=True)
+    head = subprocess.run(git + ["rev-parse", "--short", "HEAD"], capture_output=True, text=True).stdout.strip()
+    folder = repo / "build" / "signoff"
+    folder.mkdir(parents=True)
+    assert datasheet.checkout_commit(folder) == head
+    outside = tmp_path / "outside"
+    outside.mkdir()
+    assert datasheet.checkout_commit(outside) is None
