@@ -10,12 +10,18 @@ measured side by side in one run.
 Whole converter in CI
 ---------------------
 
-The convert bench in one run of ``.ci/run`` on a clean clone (2,070 s on 8
-cores): fast conversions of -0.8, 0 and +0.8 V, one transient each, with the
-extracted int1 and every other block as a schematic. Each code is the DAC
-applying exactly the counted code (no select edge in phi2 and no disagreement
-at any corner). The code error is mostly a gain error of about 0.2 %, the same
-sign at both ends.
+The convert bench in one run of ``.ci/run`` on a clean clone of commit
+7b4f7d7 (2,692 s on 8 cores, with no other job on the machine): fast
+conversions of -0.8, 0 and +0.8 V, one transient each, with the extracted
+int1 and every other block as a schematic. Each code is the DAC applying
+exactly the counted code (no select edge in phi2 and no disagreement at any
+corner). The code error is mostly a gain error of about 0.2 %, the same sign
+at both ends. The model's codes come from the parameters that the same bench
+fitted at the same corner beside the transients (extracted int1), and
+model_error_pct is the largest difference from the transistor codes. The CI
+run of commit 490f72e, made the same day on the same machine while make sweep
+and make model also ran, printed the same code_error_pct, residual_pct and
+model_error_pct at every corner and the same tt codes, in 2,658 s.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +30,9 @@ sign at both ends.
      - Code at -0.8 V
      - Code at 0 V
      - Code at +0.8 V
+     - Model's codes
      - code_error_pct
+     - model_error_pct
      - residual_pct
      - power_mw
      - Transients run again
@@ -33,38 +41,47 @@ sign at both ends.
      - 31,706
      - 160,122
      - 288,555
-     - 0.1018
-     - 0.0018
+     - 31,687, 160,098, 288,514
+     - 0.10177
+     - 0.01280
+     - 0.00177
      - 2.4877
      - 1 (+0.8 V)
-     - 2,139 s
+     - 2,535 s
    * - ss_cold
      - 31,754
      - 160,128
      - 288,509
-     - 0.0868
-     - 0.0007
+     - 31,739, 160,108, 288,480
+     - 0.08679
+     - 0.00905
+     - 0.00073
      - 1.7191
      - 1 (+0.8 V)
-     - 2,606 s
+     - 2,989 s
    * - ss_hot
      - 31,774
      - 160,118
      - 288,476
-     - 0.0805
-     - 0.0015
+     - 31,756, 160,095, 288,444
+     - 0.08054
+     - 0.00999
+     - 0.00146
      - 2.1751
      - 0
-     - 1,861 s
+     - 2,281 s
    * - ff_cold
      - 31,593
      - 160,118
      - 288,662
-     - 0.1371
-     - 0.0020
+     - 31,561, 160,080, 288,602
+     - 0.13705
+     - 0.01873
+     - 0.00198
      - 2.8781
      - 3
-     - 3,331 s
+     - 3,573 s
+
 
 Power is a row at tt only, so the other corners print it without a limit.
 
@@ -214,6 +231,14 @@ Drawn cells by hand
 int1_caps and int1 into ``build/gds`` in 54 s of wall time with no error in
 Magic's logs. DRC and LVS of these cells are checks of ``signoff/int1.toml``,
 run by CI.
+
+Datasheet
+---------
+
+``make datasheet`` on the clean clone of commit 7b4f7d7, right after its CI
+run, read that run's sign-off folders and the sweep and mismatch sections
+above and wrote ``doc/datasheet.rst`` and its four plots in 10 s of wall
+time. They are the committed ones.
 
 .. sweep start
 Input sweep

@@ -70,21 +70,31 @@ the last integration cycle, and BUSY falls at that rise.
 
 ## Results
 
-Every figure comes from one run of `.ci/run` on a clean clone with the
-installed ngspice 45 (2,070 s on 8 cores, while no other job ran). "Extracted"
-means that the bench simulated the drawn int1 (or, for the OTA's loop, the
-drawn OTA, cmfb, int1_switches and int1_caps) after Magic's capacitance
-extraction, with every other block as a schematic with estimated wire loads.
+Every figure comes from one run of `.ci/run` on a clean clone of commit
+7b4f7d7 with the installed ngspice 45 (2,692 s on 8 cores, with no other job
+on the machine). "Extracted" means that the bench simulated the drawn int1
+(or, for the OTA's loop, the drawn OTA, cmfb, int1_switches and int1_caps)
+after Magic's capacitance extraction, with every other block as a schematic
+with estimated wire loads.
+"Model" means the behavioural model of `nowel_tally/model.py` with the
+parameters that the model bench fitted at that corner in the same run, on the
+extracted int1; its noise terms are .noise estimates. `doc/datasheet.rst`
+gives every row with its margin, and its plots.
 
-| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Netlist |
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
+| SNDR, precise (dB) | at least 78 at ss_hot | 88.90 | 90.57 | 88.88 | 89.13 | model |
+| SNDR, fast (dB), stretch | at least 74 | 82.38 | 83.50 | 81.80 | 82.56 | model |
+| SNDR, precise (dB), stretch | at least 84 | 88.90 | 90.57 | 88.88 | 89.13 | model |
+| SNDR without DWA, precise / fast (dB) | | 70.09 / 69.88 | 70.24 / 70.04 | 70.25 / 69.99 | 69.92 / 69.78 | model |
+| Model against transistor codes, fast (% FS) | at most 0.05 | 0.0128 | 0.0091 | 0.0100 | 0.0187 | model and extracted int1 |
 | Code error, fast, -0.8/0/+0.8 V (% FS) | at most 1 | 0.102 | 0.087 | 0.081 | 0.137 | extracted int1 |
 | Residual from best-fit line (% FS) | at most 0.05 | 0.0018 | 0.0007 | 0.0015 | 0.0020 | extracted int1 |
 | Power, all supplies and references (mW) | at most 4.0 | 2.49 | | | | extracted int1 |
 | DAC select edges in phi2 | 0 | 0 | 0 | 0 | 0 | extracted int1 |
 | phi2 phases applying another code than counted | 0 | 0 | 0 | 0 | 0 | extracted int1 |
 | Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 4.48 | | | | extracted int1 |
-| First integrator settling to 0.02 % (ns) | at most 60 | 48.1 | 51.0 | 51.1 | 46.7 | extracted int1 |
+| First integrator settling to 0.02 % (ns) | at most 60 | 47.95 | 51.45 | 51.66 | 47.37 | extracted int1 |
 | OTA phase margin (deg) | at least 55 | 60.0 | 71.1 | 62.0 | 61.2 | extracted OTA and load |
 | OTA common-mode phase margin (deg) | at least 45 | 65.9 | 70.0 | 67.0 | 64.8 | extracted OTA and load |
 | Second OTA phase margin (deg) | at least 55 | 65.3 | 73.6 | 64.4 | 68.5 | schematic |
@@ -98,30 +108,41 @@ extraction, with every other block as a schematic with estimated wire loads.
 | Adder reset after the strobe (ns) | at least 15 | 26.1 | 28.3 | 41.9 | 15.7 | schematic |
 | Convert transients run again | 0 (pending, tool) | 1 | 1 | 0 | 3 | extracted int1 |
 
+| Row without corners | Limit | Figure | Source |
+|---|---|---|---|
+| Logic testbench failures, every cycle of every case | 0 | 0 | RTL in Icarus |
+| Unknown outputs after reset | 0 | 0 | RTL in Icarus |
+| Router violations, stock OpenROAD flow | 0 | 0 | routed logic |
+| Setup slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 3.744 | routed logic, OpenROAD |
+| Hold slack at the slow and fast corners, 5 % derate (ns) | at least 0 | 0.095 | routed logic, OpenROAD |
+| Logic power, vectorless (uW) | | 131.6 | routed logic, OpenROAD |
+
 | Row at a crossing | Limit | Figure | Netlist |
 |---|---|---|---|
 | Level shifter rise / fall, ss, -40 C, VDDA 3.6 V, VDDD 1.08 V (ns) | at most 2.5 | 0.48 / 2.11 | schematic |
 | Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 57.0 | schematic |
-| Drawn int1 settling, its own configuration (ns) | at most 60 | 48.1 (tt), 51.1 (ss_hot), 46.8 (ff_cold) | extracted int1 |
+| Drawn int1 settling, its own configuration (ns) | at most 60 | 47.9 (tt), 51.67 (ss_hot), 47.47 (ff_cold) | extracted int1 |
 
 Bias start-up reads 0 because every bias current is within 5 % of its final
 value when the ramp ends. The drawn int1 is 126,110 um2 and passes the kit's
-KLayout DRC deck with no error and LVS with a match, as do its four cells. The
-SNDR rows, the model's agreement, the logic's self-checking bench and its flow
-are not built yet, and `signoff/pending` lists them.
+KLayout DRC deck with no error and LVS with a match, as do its four cells.
+The logic's power is the flow's vectorless estimate at its typical corner and
+is over the plan's 50 uW budget (`doc/design_notes.rst`, "Logic power over its
+budget"); it is not part of the specification's power row.
 
 Some converter transients stop with a timestep too small because ngspice 45's
 PSP 103 model returns NaN on one Newton iterate (`doc/design_notes.rst`). The
 convert bench runs such a transient again under settings no looser than the
 first and counts it. The row that holds that count at 0 is pending with a
-reason that starts with "tool:".
+reason that starts with "tool:", and it is the only row that is not met.
 
 ## Getting started
 
 You need the tools that the machine image of this project provides: ngspice 45
-with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Python 3,
-the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
-command (`signoff help`). The make targets install the Python packages in
+with XSPICE and d_cosim, Verilator, Icarus Verilog, Magic, KLayout, Yosys,
+OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, Python 3, the IHP
+SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command
+(`signoff help`). The make targets install the Python packages in
 `requirements.txt` before they run.
 
 Run one conversion of the whole circuit, and run the project's own tests:
@@ -136,7 +157,8 @@ the counted code. CORNER is any corner of `signoff/nowel_tally.limits.toml`
 
 | Target | What it does |
 |---|---|
-| `make cosim` | builds the logic for d_cosim with vlnggen |
+| `make setup` | installs the Python packages of `requirements.txt` (every target that runs Python does it first) |
+| `make cosim` (or `make`) | builds the logic for d_cosim with vlnggen |
 | `make convert` | one conversion of VIN at CORNER, schematic |
 | `make model MODE=precise CORNER=tt` | the model's parameters from block runs at CORNER (schematic), then its SNDR with and without DWA |
 | `make logic` | the self-checking logic testbench and the reset test in Icarus |
@@ -155,6 +177,7 @@ the counted code. CORNER is any corner of `signoff/nowel_tally.limits.toml`
 | `make cosim_loss` | the small deck that shows ngspice 45's d_cosim losing an output event |
 | `make lint` | Verilator lint of the logic |
 | `make signoff` | `signoff run signoff/nowel_tally.toml` |
+| `make clean` | removes `build/` |
 
 ## Sign-off
 
@@ -167,17 +190,26 @@ configuration in `signoff/`:
 
 The last line of a run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
-`signoff/pending`. The rows still open there belong to the behavioural model,
-the logic's self-checking bench and its OpenROAD flow, which are not built
-yet, and to the count of converter transients that had to run again, whose
-reason lies in the simulator (a "tool:" row).
+`signoff/pending`. The one row open there is the count of converter
+transients that had to run again, whose reason lies in the simulator (a
+"tool:" row).
 
 `signoff/nowel_tally.toml` (kind models) holds the specification's rows and
 the project's own: the DAC select edges and disagreements, the block benches,
 the level shifter at ss, -40 C, VDDA 3.6 V, and the second OTA at ff, 85 C,
-VDDA 3.0 V. `signoff/int1.toml` (kind analog) checks the drawn cells with the
-kit's KLayout DRC deck and Magic and netgen LVS, and holds the settling of the
-extracted int1 at tt, ss_hot and ff_cold.
+VDDA 3.0 V. Its command benches are `convert` (the whole converter, three
+fast conversions a corner, and the model's agreement with them), `model` (the
+model's parameters from open-loop block runs, then its SNDR), `logic` (the
+self-checking testbench and the reset test in Icarus, no corners) and `flow`
+(the OpenROAD flow, which times its own slow and fast corners). Three planted
+faults are run against it: the second OTA's Miller capacitor halved (caught
+by its phase margin), the adder's x1 and x2 capacitors swapped (caught by the
+model's precise SNDR at ss_hot) and a DWA pointer that wraps modulo 8 (caught
+by the logic bench). `signoff/int1.toml` (kind analog)
+checks the drawn cells with the kit's KLayout DRC deck and Magic and netgen
+LVS, holds the settling of the extracted int1 at tt, ss_hot and ff_cold, and
+runs the layout fault, a via1 cut in place of each via2 of the bottom-row
+stubs of int1 (caught by LVS).
 
 ## The drawn first integrator
 
@@ -200,22 +232,26 @@ OTA with its drawn switched-capacitor load.
 
 ## Run time and the CI plan
 
-One fast conversion with its start-up takes 410 to 480 s of CPU at tt on the
-installed ngspice when it runs through, and about twice that when it must run
-again. The convert bench runs its three inputs as three transients side by
-side, and CI runs every bench at every corner that its rows name. In the run
-above, `.ci/run` took 2,070 s (34.5 minutes) on 8 cores. The convert bench
-dominated it, with 1,860 to 3,330 s of CPU a corner, and ff_cold was the longest
-because all three of its transients ran twice. Next came the offset row's 20
-samples of the first integrator (about 30 s of CPU each), the comparator
-bench's 20 samples and the quantizer bench. `make sweep` and `make mc` run 22
-and 20 converter transients, and their results, failures too, are recorded in
+In the input sweep of `doc/recorded_runs.rst`, one fast conversion with its
+start-up took 272 to 347 s of CPU at tt on the installed ngspice when it ran
+through, and 503 to 743 s when it had to run again (three jobs at a time). The convert bench runs its three inputs as three transients side by
+side, and beside them the model's three open-loop loop-filter runs, and CI
+runs every bench at every corner that its rows name. In the run above,
+`.ci/run` took 2,692 s (45 minutes) on 8 cores, over the 30 minutes that CI
+aims at. The convert bench dominated it, with 2,281 to 3,573 s of CPU a
+corner in its transients alone; ff_cold was the longest because all three of
+its transients ran twice. The model bench repeats the loop-filter runs and
+adds the two .noise decks at each corner. Next came the offset row's 20
+samples of the first integrator, the comparator bench's 20 samples and the
+quantizer bench. `make sweep` and `make mc` run 22 and 20 converter
+transients, and their results, failures too, are recorded in
 `doc/recorded_runs.rst`. The CPU times of the convert transient before and
-after this version, measured side by side, are there as well.
+after an earlier version, measured side by side, are there as well.
 
-`power_mw` counts VDDA, VDDD and the three references. The power of the logic
-itself is not in it, because the logic runs in d_cosim and has no transistor
-netlist until its flow exists.
+`power_mw` counts VDDA, VDDD and the three references, from the
+transistor-level converter with the logic in d_cosim. The logic's own power
+comes from the OpenROAD flow (a vectorless estimate at the flow's typical
+corner), and the datasheet gives the two side by side.
 
 ## Layout of the repository
 
@@ -225,8 +261,9 @@ netlist until its flow exists.
 | layout/ | Magic Tcl scripts of the drawn cells |
 | rtl/ | the logic and its d_cosim wrapper |
 | benches/ | ngspice decks, their post scripts, the convert command bench, the d_cosim loss deck |
-| nowel_tally/ | measurement code shared by the benches |
-| scripts/ | hand runs at a corner, and the sweep and mismatch records |
-| tests/ | pytest tests, the logic testbench, planted faults |
+| nowel_tally/ | the behavioural model and the measurement code shared by the benches |
+| scripts/ | hand runs at a corner, the sweep and mismatch records, the crossings, the datasheet |
+| flow/ | the script, configuration and constraints that take the logic through the OpenROAD flow |
+| tests/ | pytest tests, the logic testbench and reset test, their code sequences in tests/cases, planted faults |
 | signoff/ | sign-off configurations, the locked limits copy and the pending list |
-| doc/ | design review, design notes, recorded runs, crossings, the int1 plot |
+| doc/ | datasheet and its plots, design review, design notes, recorded runs, crossings, the int1 plot |
