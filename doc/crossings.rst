@@ -84,7 +84,10 @@ The table comes from one run of ``scripts/crossings.py`` on the circuits as
 they are now, that is with the first OTA resized for offset, the phase
 generator's enable nodes with their capacitors, the comparators' latch nodes
 with their wire loads and the second integrator's wider reset switches. All
-32 runs gave their figures, and no figure misses a spec or row limit. The two
+32 runs gave their figures, and no figure misses a spec or row limit. The
+settle row is from a later run of ``scripts/crossings.py --bench settle`` on
+commit b8e1c29, after the settle deck had gained three reset cycles; the first
+run had read 34.4, 23.1, 24.8 and 34.3 ns. The two
 cases kept as rows of the sign-off configuration (the level shifter at
 ss_cold_hv and the second OTA at ff_hot_lv) are also measured in every CI run.
 
@@ -226,10 +229,10 @@ one at a crossing is noted but is not a miss.
    * - settle
      - time_ns
      - at most 60 (spec)
-     - 34.4
-     - 23.1
-     - 24.8
-     - 34.3
+     - 34.53
+     - 22.96
+     - 24.68
+     - 34.39
 
 The same benches, run by hand through ``scripts/ngrun.py`` at the sign-off
 corners, give a non-overlap of 1.25 ns (ff_cold) to 2.96 ns (ss_hot), an
@@ -284,10 +287,12 @@ Settle deck on the schematic
    The settle deck's nodeset guesses under the extracted int1's flat names
    (``xint1.xota_pbias``) stopped ngspice on the schematic with a ".nodeset
    syntax error", because a guess on a missing node is skipped only when its
-   value is a plain number. Those guesses are now plain numbers (at VDDA
-   3.3 V) in ``benches/settle.sp`` and ``benches/int1_settle.sp``, and the
-   settling of the extracted int1 read the same as before at ss_hot and
-   ff_cold (51.09 and 46.7 ns).
+   value is a plain number. Made plain numbers (at VDDA 3.3 V), they moved the
+   extracted int1's settling at ss_hot from 51.13 to 51.85 ns, which showed
+   that the deck's figure hung on its starting point. signoff gives the
+   hierarchical guesses the flat names itself, so the flat ones were dropped,
+   and the deck now measures after six reset cycles (``doc/design_notes.rst``,
+   "Settling that moved with the operating-point guesses").
 
 level_up bench start
    The first version of the level_up bench started from an operating point,
@@ -381,7 +386,8 @@ CPU time at the crossings
 The CPU time of each run, ngspice and post script together, from the run of
 ``scripts/crossings.py`` above with the installed ngspice and two runs at a
 time on a loaded machine. The 32 runs took 648 s of CPU and 331 s of wall
-time.
+time. The last row is the later settle run, two runs at a time on an idle
+machine (257 s of CPU, 138 s of wall time); it is not in the totals.
 
 .. list-table::
    :header-rows: 1
@@ -436,3 +442,8 @@ time.
      - 135 s
      - 177 s
      - 160 s
+   * - settle, later run, six reset cycles
+     - 80.4 s
+     - 49.8 s
+     - 69.2 s
+     - 57.7 s
