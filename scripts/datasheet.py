@@ -242,7 +242,11 @@ def read_statuses(path, rows):
 
 
 def checkout_commit(folder):
-    """The short commit of the git checkout that holds folder, or None outside one."""
+    """The short commit of the git checkout that holds folder, or None outside one.
+
+    This is the commit checked out when the datasheet is written, so the datasheet is
+    made in the checkout whose sign-off run it reads, before anything else is committed.
+    """
     result = subprocess.run(["git", "-C", str(folder), "rev-parse", "--short", "HEAD"],
                             capture_output=True, text=True)
     return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else None
