@@ -1,12 +1,12 @@
 """Lost-event count of the d_cosim loss deck."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from nowel_tally.events import read_eprint
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 DELAY = 0.1e-9
@@ -15,10 +15,7 @@ PAIRS = [("a", "x"), ("b", "y")]
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("cosim_loss_run", ROOT / "benches" / "cosim_loss" / "run.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("cosim_loss_run", ROOT / "benches" / "cosim_loss" / "run.py")
 
 
 def table(path, rows):

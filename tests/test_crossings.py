@@ -1,6 +1,5 @@
 """Crossings script: parsing, judging and failed runs, with a stand-in ngspice."""
 
-import importlib.util
 import math
 import os
 import stat
@@ -8,6 +7,7 @@ import sys
 from pathlib import Path
 
 import pytest
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,10 +33,7 @@ ngspice-45 done
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("crossings", ROOT / "scripts" / "crossings.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("crossings", ROOT / "scripts" / "crossings.py")
 
 
 def test_figures_of_a_known_output():

@@ -1,7 +1,6 @@
 """The datasheet's parsers, margins and refusals."""
 
 import dataclasses
-import importlib.util
 import json
 import shutil
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from nowel_tally import model
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 CELLS = {"convert": "* The cells of bench convert\n* int1, extracted by Magic\n* bias\n",
@@ -22,10 +22,7 @@ CONDITIONS = {"level_up_rise": "ss_cold vdd=3.6", "level_up_fall": "ss_cold vdd=
 
 
 def load_datasheet():
-    spec = importlib.util.spec_from_file_location("datasheet", ROOT / "scripts" / "datasheet.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("datasheet", ROOT / "scripts" / "datasheet.py")
 
 
 @pytest.fixture(scope="module")

@@ -1,21 +1,18 @@
 """Reading event tables and the convert bench's own figures."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from nowel_tally.events import bus_value, read_eprint
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_convert():
-    spec = importlib.util.spec_from_file_location("convert", ROOT / "benches" / "convert.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("convert", ROOT / "benches" / "convert.py")
 
 
 TABLE = """

@@ -1,11 +1,11 @@
 """Flow bench parsers against reports with known answers."""
 
-import importlib.util
 from pathlib import Path
 
 import pytest
 
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -33,10 +33,7 @@ ROUTE_LOG = """\
 
 
 def load():
-    spec = importlib.util.spec_from_file_location("flow_bench", ROOT / "benches" / "flow.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("flow_bench", ROOT / "benches" / "flow.py")
 
 
 @pytest.fixture(scope="module")

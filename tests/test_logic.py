@@ -1,6 +1,5 @@
 """Logic testbenches in Icarus Verilog."""
 
-import importlib.util
 import re
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ["nowel_tally_logic.sv", "sequencer.sv", "dwa.sv", "decimator.sv"]
@@ -17,10 +17,7 @@ CASES = ROOT / "tests" / "cases"
 
 
 def load(name, path):
-    spec = importlib.util.spec_from_file_location(name, path)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(name, path)
 
 
 @pytest.fixture(scope="module")

@@ -1,6 +1,5 @@
 """Model bench: fits and readers on data with a known answer."""
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -12,13 +11,11 @@ sys.path.insert(0, str(ROOT))
 
 from nowel_tally import model  # noqa: E402
 from nowel_tally.measure import MeasureError  # noqa: E402
+from loading import load_script
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    bench = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(bench)
-    return bench
+    return load_script("model_bench", ROOT / "benches" / "model.py")
 
 
 bench = load_bench()

@@ -1,6 +1,5 @@
 """Noise estimates against spectra with known answers."""
 
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ import numpy as np
 import pytest
 
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
@@ -16,10 +16,7 @@ BOLTZMANN = 1.380649e-23
 
 def load():
     sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("model_noise", ROOT / "benches" / "model_noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("model_noise", ROOT / "benches" / "model_noise.py")
 
 
 noise = load()

@@ -1,6 +1,5 @@
 """Offset post script against drift records with known answers."""
 
-import importlib.util
 import sys
 from pathlib import Path
 
@@ -8,6 +7,7 @@ import numpy as np
 import pytest
 
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 PERIOD = 162.76e-9
@@ -17,10 +17,7 @@ RESETS = 3
 
 def load():
     sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location("offset_post", ROOT / "benches" / "offset_post.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("offset_post", ROOT / "benches" / "offset_post.py")
 
 
 def drift_record(path, offset_v, cycles=16, first_step=4e-3):

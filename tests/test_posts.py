@@ -1,6 +1,5 @@
 """Bench post scripts against records with known answers."""
 
-import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -9,16 +8,14 @@ import numpy as np
 import pytest
 
 from nowel_tally.measure import MeasureError
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def load(name):
     sys.path.insert(0, str(ROOT / "benches"))
-    spec = importlib.util.spec_from_file_location(name, ROOT / "benches" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script(name, ROOT / "benches" / f"{name}.py")
 
 
 def write_columns(path, *columns):

@@ -1,19 +1,16 @@
 """The record script's statistics and its section update."""
 
-import importlib.util
 import math
 from pathlib import Path
 
 import pytest
+from loading import load_script
 
 ROOT = Path(__file__).resolve().parent.parent
 
 
 def load_record():
-    spec = importlib.util.spec_from_file_location("record", ROOT / "scripts" / "record.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load_script("record", ROOT / "scripts" / "record.py")
 
 
 def test_mc_summary_known_answer():
