@@ -26,9 +26,9 @@ xphase clk_hv p1 p1b p1d p1db p2 p2b p2d p2db pa pab strobe strobeb vdda vssa ph
 xldpa pab sample vddd vssa level_down
 
 * loop filter
-xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst
+xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib_ota x1p x1n vdda vssa int1
-xint2 x1p x1n vcm rst cmrst p1 p1b p1d p1db p2 p2b p2d p2db ib_ota2 x2p x2n vdda vssa int2
+xint2 x1p x1n vcm rst cmrst cmrstb p1 p1b p1d p1db p2 p2b p2d p2db ib_ota2 x2p x2n vdda vssa int2
 
 * quantizer
 xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b pa pab strobe

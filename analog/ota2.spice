@@ -1,6 +1,6 @@
 * Second integrator OTA
 
-.subckt ota2 inp inn outp outn cmc vbcm ib vdda vssa
+.subckt ota2 inp inn outp outn cmc vbcm hold holdb ib vdda vssa
 
 * The kit subcircuits compute the junction areas from w and ng, so as/ad/ps/pd are left at zero.
 
@@ -68,6 +68,14 @@ xmoutpa outp xa vdda vdda sg13_hv_pmos w=25u l=0.5u ng=5       ; 25 uA quiescent
 xmoutna outp ya vssa vssa sg13_hv_nmos w=7.5u l=0.6u ng=5      ; 25 uA quiescent
 xmoutpb outn xb vdda vdda sg13_hv_pmos w=25u l=0.5u ng=5       ; same as outpa
 xmoutnb outn yb vssa vssa sg13_hv_nmos w=7.5u l=0.6u ng=5      ; same as outna
+
+* Power-up hold
+* While hold is high the output stage is off (xa at vdda, ya at ground), so
+* the switches that hold the outputs at vcm carry no current from the OTA.
+xhxa xa holdb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; sources the 40 uA of the pmos cascode
+xhxb xb holdb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; same as hxa
+xhya ya hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; sinks the 40 uA of the nmos cascode
+xhyb yb hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; same as hya
 
 * Miller compensation
 xccxa xa rxa cap_cmim w=11.5u l=11.5u                          ; 0.2 pF

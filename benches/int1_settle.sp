@@ -60,13 +60,15 @@ rrst rsts rst 50
 * Power-up tie of the CMFB, released after the first cycle as the logic does
 vcmrst cmrsts 0 pwl(0 {vdd} {tclk-tlead+1n} {vdd} {tclk-tlead+1n+edge} 0)
 rcmrst cmrsts cmrst 50
+vcmrstb cmrstbs 0 pwl(0 0 {tclk-tlead+1n} 0 {tclk-tlead+1n+edge} {vdd})
+rcmrstb cmrstbs cmrstb 50
 
 * Code 7 in every cycle
 vsel sels 0 dc {vdd}
 rsel sels sel 50
 
 * First integrator
-xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst
+xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
 
 * Load of the adder in phi2, as kit capacitors

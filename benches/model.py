@@ -115,18 +115,20 @@ vrst rsts 0 pwl(0 0 {RAMP_NS}n {{vdd}} {cycle_start_ns(RESET_CYCLES) + 1:.3f}n {
 rrst rsts rst 50
 vcmrst cmrsts 0 pwl(0 0 {RAMP_NS}n {{vdd}} {TIE_RELEASE_NS}n {{vdd}} {TIE_RELEASE_NS + EDGE_NS}n 0)
 rcmrst cmrsts cmrst 50
+vcmrstb cmrstbs 0 pwl(0 0 {TIE_RELEASE_NS}n 0 {TIE_RELEASE_NS + EDGE_NS}n {{vdd}})
+rcmrstb cmrstbs cmrstb 50
 
 * selects of each cycle
 {select_sources(masks)}
 
 * first integrator
-xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst
+xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
 
 * second integrator
 iib2 vdda ib2 dc 5u
 rib2 vdda ib2 20meg
-xint2 x1p x1n vcm rst cmrst p1 p1b p1d p1db p2 p2b p2d p2db ib2 x2p x2n vdda 0 int2
+xint2 x1p x1n vcm rst cmrst cmrstb p1 p1b p1d p1db p2 p2b p2d p2db ib2 x2p x2n vdda 0 int2
 
 * quantizer: adder, ladder and the seven comparators
 {comparator_bias}

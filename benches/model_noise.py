@@ -118,13 +118,14 @@ rpab pabs pab 50
 vrst rsts 0 dc 0
 rrst rsts rst 50
 vcmrst cmrst 0 dc 0
+vcmrstb cmrstb 0 dc {{vdd}}
 
 * Code 7, every p-side unit on vrefp in phi2
 vsel sels 0 dc {{vdd}}
 rsel sels sel 50
 
 * First integrator
-xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst
+xint1 vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
 
 * Second integrator's sampling network, its OTA outputs held at vcm

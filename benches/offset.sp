@@ -61,6 +61,8 @@ rrst rsts rst 50
 * Power-up tie of the CMFB, released after the second cycle as the logic does
 vcmrst cmrsts 0 pwl(0 {vdd} {2*tclk-tlead+1n} {vdd} {2*tclk-tlead+1n+edge} 0)
 rcmrst cmrsts cmrst 50
+vcmrstb cmrstbs 0 pwl(0 0 {2*tclk-tlead+1n} 0 {2*tclk-tlead+1n+edge} {vdd})
+rcmrstb cmrstbs cmrstb 50
 
 * Codes 4 and 3 in turn, rotated by the pointer
 * The pointer advances by the code modulo 7, so it returns to unit 0 every second
@@ -83,7 +85,7 @@ vsel6 sel6s 0 pulse({vdd} 0 {tclk-tlead+20n} {edge} {edge} {tclk-edge} {2*tclk})
 rsel6 sel6s sel6 50
 
 * First integrator
-xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst
+xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
 
 * Second integrator's sampling network, its OTA outputs held at vcm

@@ -55,7 +55,7 @@ rx1n x1ns x1n 50
 xsw2 x1p x1n vcm rst p1 p1b p1d p1db p2 p2b p2d p2db
 + botp botn topp topn sump sumn x2n x2p vdda 0 int2_switches
 xcaps2 botp botn topp topn sump sumn x2n x2p 0 int2_caps
-xota inpf innf otap otan cmc vbcm ib vdda 0 ota2
+xota inpf innf otap otan cmc vbcm 0 vdda ib vdda 0 ota2
 xcmfb x2n x2p cmc vcm vbcm rst_cm p1 p1b p2 p2b vdda 0 cmfb2
 
 * Adder, loaded by the seven comparator inputs

@@ -64,7 +64,7 @@ xsw vinp vinn vrefp vrefn vcm sel sel sel sel sel sel sel rst
 xcaps botp0 botp1 botp2 botp3 botp4 botp5 botp6
 + botn0 botn1 botn2 botn3 botn4 botn5 botn6
 + topp topn sump sumn x1n x1p 0 int1_caps
-xota inpf innf otap otan cmc vbcm ib vdda 0 ota
+xota inpf innf otap otan cmc vbcm 0 vdda ib vdda 0 ota
 xcmfb x1n x1p cmc vcm vbcm rst_cm p1 p1b p2 p2b vdda 0 cmfb
 
 * Second integrator's sampling network, its OTA outputs held at vcm
