@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nowel_tally import measure  # noqa: E402
+from nowel_tally import measure, rails  # noqa: E402
 from nowel_tally.events import bus_value, read_eprint  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "benches"))
@@ -75,6 +75,19 @@ MAX_STEP_NS = 2.0
 # from a NaN that the PSP model returns on one Newton iterate, after which
 # every shorter step starts from the NaN (see doc/design_notes.rst).
 RETRY_SETTINGS = [("method=gear reltol=1e-3 xtrtol=3 klu", 1.0), ("method=trap reltol=1e-3 klu", 1.0)]
+# Breakpoints land the step just ahead of each edge that the phase generator
+# makes inside itself (the adder reset comes from a ramp, and a 2 ns step
+# jumped it), and hold it short while the latches regenerate after the strobe,
+# where a long trapezoidal step reversed a decision. Newton then never starts
+# from far off, which is where the PSP model ran away to NaN.
+EDGE_LEADS_NS = (0.5, 0.2)
+REGENERATION_NS = 5.0
+REGENERATION_SPACING_NS = 0.1
+PHASE_EDGES = ("p2_fall", "p2d_fall", "p1_rise", "p1d_rise", "strobe_rise", "pa_rise", "pa_fall", "p1_fall",
+               "p1d_fall", "strobe_fall", "p2_rise", "p2d_rise")
+
+# An input past full scale, then one in range, in one transient
+OVERRANGE_INPUTS = (1.3, 0.0)
 
 
 def select_latches(netlist_text):
@@ -92,9 +105,61 @@ def select_latches(netlist_text):
     raise measure.MeasureError("int1's latched selects are in neither the schematic nor an extraction")
 
 
+def stdcell_netlist():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def phase_edges(header, netlist, run_dir, env):
+    """Times of the phase generator's edges after a CLK rise, in ns, from its own bench at this corner."""
+    folder = run_dir / "phases"
+    folder.mkdir(parents=True, exist_ok=True)
+    lines = (ROOT / "benches" / "phase_gen.sp").read_text().splitlines()
+    body = [line for line in lines[1:] if not line.lower().startswith(".include")]
+    includes = [f".include {header}", f".include {netlist}", f".include {stdcell_netlist()}"]
+    (folder / "phase_gen.sp").write_text("\n".join([lines[0]] + includes + body) + "\n")
+    with open(folder / "phase_gen.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "phase_gen.sp"], cwd=folder, env=env, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    text = (folder / "phase_gen.log").read_text()
+    if process.returncode != 0 or re.search(r"^\s*error", text, re.M | re.I):
+        raise measure.MeasureError(f"the phase generator run failed, see {folder / 'phase_gen.log'}")
+    return read_edges(text)
+
+
+def read_edges(text):
+    """The edge_NAME_ns figures of a phase_gen log, each within one clock period."""
+    edges = {}
+    for name, value in re.findall(r"^edge_(\w+)_ns = (\S+)$", text, re.M):
+        edges[name] = float(value)
+    missing = [name for name in PHASE_EDGES if name not in edges]
+    if missing:
+        raise measure.MeasureError(f"the phase generator run gave no edge for {', '.join(missing)}")
+    for name, at in edges.items():
+        if not 0 < at < PERIOD_NS:
+            raise measure.MeasureError(f"edge {name} at {at} ns lies outside one clock period")
+    return {name: edges[name] for name in PHASE_EDGES}
+
+
+def breakpoint_times(edges):
+    """Breakpoints within one clock period, in ns after the CLK rise."""
+    times = set()
+    for at in edges.values():
+        times.update(round(at - lead, 3) for lead in EDGE_LEADS_NS)
+    steps = int(round(REGENERATION_NS / REGENERATION_SPACING_NS))
+    times.update(round(edges["strobe_rise"] + step * REGENERATION_SPACING_NS, 3) for step in range(steps + 1))
+    return sorted(at for at in times if 0.05 < at < PERIOD_NS - 0.05)
+
+
+def breakpoint_source(times):
+    """A source whose corners repeat every clock period from the first CLK rise, loading nothing."""
+    points = ["0 0"] + [f"{at:.3f}n {index % 2}" for index, at in enumerate(times, 1)] + [f"{PERIOD_NS:.4f}n 0"]
+    return (f"vbreak breaks 0 pwl({' '.join(points)}) td={FIRST_EDGE_NS + 0.1:.3f}n r=0\n"
+            f"rbreak breaks 0 1meg")
+
+
 def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, options=SPICE_OPTIONS,
-              max_step_ns=MAX_STEP_NS):
-    stdcell = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+              max_step_ns=MAX_STEP_NS, breakpoints=None, nodes=None):
+    stdcell = stdcell_netlist()
     parents = "\n".join(f".include {ROOT / 'analog' / (name + '.spice')}" for name in PARENTS)
     rst_rise = edge_ns(RESET_RELEASE_EDGE) + PERIOD_NS / 2
     sel_lv = " ".join(f"sel_lv{unit}" for unit in range(7))
@@ -116,6 +181,15 @@ def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, op
     buffers = "\n".join(f"xbuf{unit} sel_lv{unit} sel_a{unit} vddd 0 sg13g2_buf_1" for unit in range(7))
     drive = " ".join(f"sel_drive{unit}" for unit in range(6, -1, -1))
     drivers = "\n".join(f"rdrive{unit} sel_drive{unit} sel_a{unit} {DRIVER_OHMS}" for unit in range(7))
+    breaks = ""
+    if breakpoints:
+        breaks = "\n* breakpoints at the phase edges and through the latch regeneration\n" + breakpoint_source(breakpoints)
+    saved = ""
+    written = ""
+    if nodes is not None:
+        # every node, for the excursion beyond the rails
+        saved = " " + " ".join(f"v({node})" for node in nodes)
+        written = "set filetype=binary\nwrite nodes.raw" + saved + "\n"
     return f"""convert
 .include {header}
 .include {netlist}
@@ -144,6 +218,7 @@ rclk clk_src clk 50
 vrst rst_n 0 pwl(0 0 {rst_rise:.3f}n 0 {rst_rise + 0.2:.3f}n {{vddd}})
 vstart start 0 {{vddd}}
 vmode mode 0 {"{vddd}" if mode == "precise" else "0"}
+{breaks}
 
 * the converter
 xmod vinp vinn vrefp vrefn vcm clk {sel_lv.replace("sel_lv", "sel_in")} rst_in
@@ -171,9 +246,9 @@ abridge_sel [{holds} xmod.p2 xmod.p2d] [{select_d} phase2 phase2d] to_digital_hv
 .control
 set num_threads=1
 option {options}
-save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm)
+save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm){saved}
 {integrator}tran 2n {stop_ns:.3f}n 0 {max_step_ns}n uic
-{hold_write}eprint valid busy int_rst {data} > data.txt
+{hold_write}{written}eprint valid busy int_rst {data} > data.txt
 eprint {select_d} phase2 phase2d > select.txt
 eprint sample_d {therm_d} > therm.txt
 let power_from = {edge_ns(conversion_edges(0, cycles))}n
@@ -307,6 +382,42 @@ def hold_error_mv(run_dir, cycles, code):
     return 1e3 * per_cycle / B1
 
 
+def recovery_pct(code, reference_code, cycles):
+    """Distance between two codes of the same input, in % of full scale."""
+    distance = measure.code_to_voltage(code, cycles) - measure.code_to_voltage(reference_code, cycles)
+    return 100.0 * abs(distance) / measure.FULL_SCALE_V
+
+
+def node_list(header, netlist, run_dir, env):
+    """Every node of the converter deck, without the devices' inner nodes, from a run of a few steps."""
+    folder = run_dir / "nodes"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = deck_text(header, netlist, [0.0], CYCLES["fast"], 1.0, "fast")
+    control = "\n".join([".control", "set num_threads=1", "save all", "tran 0.01n 0.1n uic",
+                         "write names.raw", ".endc"])
+    text = re.sub(r"^\.control$.*^\.endc$", lambda _: control, text, flags=re.M | re.S)
+    (folder / "nodes.sp").write_text(text)
+    with open(folder / "nodes.log", "w") as log:
+        process = subprocess.run(["ngspice", "-b", "nodes.sp"], cwd=folder, env=env, stdout=log,
+                                 stderr=subprocess.STDOUT)
+    if process.returncode != 0:
+        raise measure.MeasureError(f"the node listing run failed, see {folder / 'nodes.log'}")
+    return rails.node_names(folder / "names.raw")
+
+
+def rail_figures(folder):
+    """Largest excursion beyond the rails after the supply ramp, and the widest node span, in V."""
+    raw = folder / "nodes.raw"
+    names, data = rails.read_raw(raw)
+    volts, node, at = rails.excursion(names, data, "v(vdda)", start=RAMP_NS * 1e-9)
+    span, span_at = rails.widest_span(names, data, start=RAMP_NS * 1e-9)
+    where = f"{node} at {at * 1e6:.3f} us" if node else "no node"
+    print(f"convert: {folder.name}: {volts:.3f} V beyond the rails ({where}), "
+          f"widest span {span:.3f} V at {span_at * 1e6:.3f} us", file=sys.stderr)
+    raw.unlink()
+    return volts, span
+
+
 def power_mw(run_dir, vdd, vddd):
     """Power drawn from each supply and from the references and VCM, in mW."""
     line = (run_dir / "currents.txt").read_text().split("=", 1)
@@ -330,6 +441,9 @@ def main():
     parser.add_argument("--corner", default="tt", help="hand runs only; signoff sets its own")
     parser.add_argument("--dir", type=Path, help="hand runs only: run folder")
     parser.add_argument("--seed", type=int, help="hand runs only: mismatch sample with this seed")
+    parser.add_argument("--rails", action="store_true", help="save every node and print the excursion beyond the rails")
+    parser.add_argument("--no-breakpoints", action="store_true",
+                        help="leave out the breakpoints at the phase edges, as the bench was before them")
     args = parser.parse_args()
 
     inputs = [float(v) for v in args.inputs.split(",")]
@@ -365,9 +479,17 @@ def main():
         groups = [inputs]
     else:
         groups = [[vin] for vin in inputs]
+    # and beside them an input past full scale followed by one in range
+    overrange = args.hold is None and args.figures == "convert"
+    if overrange and 0.0 not in inputs:
+        sys.exit("convert: the overrange recovery is judged against an input of 0 V, which is not among the inputs")
+    names = [f"input{index}" for index in range(len(groups))]
+    if overrange:
+        groups.append(list(OVERRANGE_INPUTS))
+        names.append("overrange")
     runs = []
-    for index, group in enumerate(groups):
-        folder = run_dir if len(groups) == 1 else run_dir / f"input{index}"
+    for name, group in zip(names, groups):
+        folder = run_dir if len(groups) == 1 else run_dir / name
         folder.mkdir(parents=True, exist_ok=True)
         if args.hold is not None:
             stop_ns = edge_ns(conversion_edges(1, cycles) - 1)
@@ -376,6 +498,16 @@ def main():
         print(f"convert: {len(group)} {args.mode} conversion(s) of {group} V, {stop_ns / 1e3:.1f} us, in {folder}",
               file=sys.stderr)
         runs.append((folder, group, stop_ns))
+    railed = {folder for folder, _, _ in runs if args.rails or folder.name == "overrange"}
+
+    # place breakpoints at this corner's own phase edges, and list the nodes to watch
+    try:
+        breakpoints = None if args.no_breakpoints else breakpoint_times(phase_edges(header, netlist, run_dir, env))
+        nodes = node_list(header, netlist, run_dir, env) if railed else None
+    except (measure.MeasureError, OSError) as error:
+        sys.exit(f"convert: {error}")
+    if breakpoints:
+        print(f"convert: {len(breakpoints)} breakpoints a clock period", file=sys.stderr)
 
     # fit the model's loop filter at this corner beside the transients
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
@@ -392,7 +524,7 @@ def main():
         for folder, group, stop_ns in pending:
             deck = folder / "convert.sp"
             deck.write_text(deck_text(header, netlist, group, cycles, stop_ns, args.mode, args.hold, options,
-                                      max_step))
+                                      max_step, breakpoints, nodes if folder in railed else None))
             log = open(folder / "convert.log", "w")
             started.append((folder, group, stop_ns, log, subprocess.Popen(
                 ["ngspice", "-b", deck.name], cwd=folder, env=env, stdout=log, stderr=subprocess.STDOUT)))
@@ -438,9 +570,13 @@ def main():
         powers = []
         edges = 0
         differing = 0
+        overrange_codes = None
         for folder, group, _ in runs:
-            codes += results(folder, group, cycles)
-            powers.append(power_mw(folder, vdd, vddd))
+            if folder.name == "overrange":
+                overrange_codes = results(folder, group, cycles)
+            else:
+                codes += results(folder, group, cycles)
+                powers.append(power_mw(folder, vdd, vddd))
             edges += select_edges(folder)
             count, checked = code_disagreements(folder)
             differing += count
@@ -449,6 +585,7 @@ def main():
         for vin, code in zip(inputs, codes):
             print(f"convert: input {vin:+.4f} V gives code {code}, {measure.code_to_voltage(code, cycles):+.6f} V",
                   file=sys.stderr)
+        excursions = {folder: rail_figures(folder) for folder in sorted(railed)}
         if args.figures == "offset":
             print(f"offset_mv = {1e3 * (measure.code_to_voltage(codes[0], cycles) - inputs[0]):.4f}")
             print(f"disagreements = {differing}")
@@ -469,6 +606,15 @@ def main():
                 print(f"power_{supply}_mw = {sum(power[supply] for power in powers) / len(powers):.4f}")
             print(f"select_edges = {edges}")
             print(f"disagreements = {differing}")
+            zero_code = codes[inputs.index(0.0)]
+            print(f"convert: the overrange transient gives codes {overrange_codes[0]} and {overrange_codes[1]} "
+                  f"for {OVERRANGE_INPUTS[0]:+.2f} and {OVERRANGE_INPUTS[1]:+.2f} V", file=sys.stderr)
+            print(f"overrange_code = {overrange_codes[0]}")
+            print(f"recovery_pct = {recovery_pct(overrange_codes[1], zero_code, cycles):.5f}")
+        for folder, (volts, span) in excursions.items():
+            suffix = "" if folder.name == "overrange" else f"_{folder.name}"
+            print(f"excursion{suffix}_v = {volts:.4f}")
+            print(f"device_span{suffix}_v = {span:.4f}")
         print(f"retried_transients = {retried}")
         print(f"cpu_s = {cpu:.1f}")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:

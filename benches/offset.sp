@@ -7,6 +7,7 @@ First integrator offset from its drift with a balanced DAC code
 .include ../analog/int2_switches.spice
 .include ../analog/int2_caps.spice
 .include ../analog/adder.spice
+.include ../analog/bias.spice
 
 * Clock period, and time zero placed 40 ns into phi1 of the first cycle
 .param tclk=162.76n tlead=40n edge=0.2n
@@ -26,9 +27,17 @@ rinp vinps vinp 50
 vinns vinns 0 {1.5-vid/2}
 rinn vinns vinn 50
 
-* Bias current with the output resistance of a mirror
-iib vdda ib dc 5u
-rib vdda ib 20meg
+* Bias current from the converter's own bias cell, its other outputs on their consumers' diodes
+xbias vdda 0 ib_bias ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
+vib ib_bias ib 0
+xdota2 ib_ota2 ib_ota2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp0 ib_cmp0 ib_cmp0 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp1 ib_cmp1 ib_cmp1 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp2 ib_cmp2 ib_cmp2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp3 ib_cmp3 ib_cmp3 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp4 ib_cmp4 ib_cmp4 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp5 ib_cmp5 ib_cmp5 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp6 ib_cmp6 ib_cmp6 0 0 sg13_hv_nmos w=2u l=2u
 
 * Phases after the timing table, each cycle starting at a clock rise
 * phi1 from 3 ns to the clock fall at 81.4 ns, phi2 from 84 ns to the next rise,
@@ -106,7 +115,7 @@ cyn yn 0 200f
 set num_threads=1
 set wr_singlescale
 option method=gear reltol=1e-3
-save x1p x1n p2 rst xint1.sump xint1.sumn
+save x1p x1n p2 rst xint1.sump xint1.sumn i(vib)
 
 * Start from zero, with no operating point, as the circuit powers up
 * An operating point with the reset closed failed to converge in one mismatch
@@ -114,6 +123,16 @@ save x1p x1n p2 rst xint1.sump xint1.sumn
 * common mode instead. Then run 16 integration cycles, to just past the last phi2.
 tran 0.1n 3380.0n 0 1n uic
 echo "offset: transient done"
+
+* Report the bias cell's current into the OTA
+let ib_mean = -1
+meas tran ib_mean avg i(vib) from=3000n to=3380n
+if ib_mean <= 0
+  echo "error: no bias current measured"
+  quit 1
+end
+let ib_ua = ib_mean * 1e6
+echo "ib_ua = $&ib_ua"
 
 let x1 = v(x1p) - v(x1n)
 let cm = (v(xint1.sump) + v(xint1.sumn)) / 2

@@ -186,5 +186,11 @@ echo "strobe_fall_delay_ns = $&strobe_fall_delay_ns"
 echo "pa_early_ns = $&pa_early_ns"
 echo "edge_ns = $&edge_ns"
 echo "current_ua = $&current_ua"
+
+* Print each phase edge after the CLK rise, where the converter bench puts its breakpoints
+foreach edge p2_fall p2d_fall p1_rise p1d_rise strobe_rise pa_rise pa_fall p1_fall p1d_fall strobe_fall p2_rise p2d_rise
+  let offset = ({$edge} - clk_rise) * 1e9
+  echo "edge_{$edge}_ns = $&offset"
+end
 .endc
 .end

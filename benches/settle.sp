@@ -7,6 +7,7 @@ First integrator settling after a full DAC step
 .include ../analog/int2_switches.spice
 .include ../analog/int2_caps.spice
 .include ../analog/adder.spice
+.include ../analog/bias.spice
 
 * Clock period, and time zero placed 40 ns into phi1 of the first cycle
 .param tclk=162.76n tlead=40n edge=0.2n
@@ -28,9 +29,17 @@ rinp vinps vinp 50
 vinns vinns 0 1.5
 rinn vinns vinn 50
 
-* Bias current with the output resistance of a mirror
-iib vdda ib dc 5u
-rib vdda ib 20meg
+* Bias current from the converter's own bias cell, its other outputs on their consumers' diodes
+xbias vdda 0 ib_bias ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
+vib ib_bias ib 0
+xdota2 ib_ota2 ib_ota2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp0 ib_cmp0 ib_cmp0 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp1 ib_cmp1 ib_cmp1 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp2 ib_cmp2 ib_cmp2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp3 ib_cmp3 ib_cmp3 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp4 ib_cmp4 ib_cmp4 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp5 ib_cmp5 ib_cmp5 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp6 ib_cmp6 ib_cmp6 0 0 sg13_hv_nmos w=2u l=2u
 
 * Phases after the timing table, each cycle starting at a clock rise
 * phi1 from 3 ns to the clock fall at 81.4 ns, phi2 from 84 ns to the next rise,
@@ -101,11 +110,21 @@ cyn yn 0 200f
 set num_threads=1
 set wr_singlescale
 option method=gear reltol=1e-5
-save x1p x1n p2
+save x1p x1n p2 i(vib)
 
 * Run the reset cycles, then one phi1 at 0 V and one phi2 with code 7
 tran 0.1n 1101n
 echo "settle: transient done"
+
+* Report the bias cell's current into the OTA
+let ib_mean = -1
+meas tran ib_mean avg i(vib) from=1000n to=1100n
+if ib_mean <= 0
+  echo "error: no bias current measured"
+  quit 1
+end
+let ib_ua = ib_mean * 1e6
+echo "ib_ua = $&ib_ua"
 
 let x1 = v(x1p) - v(x1n)
 wrdata settle.txt x1 v(p2)

@@ -40,6 +40,11 @@ CROSSINGS = {
 BENCHES = ["bias_startup", "phase_gen", "level_up", "comparator", "quantizer",
            "ota_loop", "ota2_loop", "settle"]
 
+# Drawn cells, simulated as Magic extracts them
+DRAWN = ("ota", "cmfb", "int1_switches", "int1_caps", "int1")
+DRAWN_CONFIG = ROOT / "signoff" / "int1.toml"
+EXTRACTED = ROOT / "build" / "extracted"
+
 
 @dataclasses.dataclass(frozen=True)
 class Figure:
@@ -152,13 +157,44 @@ def missing_figures(bench, figures):
             if figure.bench == bench and not (figure.name in figures and math.isfinite(figures[figure.name]))]
 
 
-def write_deck(deck, run_dir, crossing):
+def extract_drawn():
+    """Extract every drawn cell into build/extracted, as signoff simulates it."""
+    process = subprocess.run(["signoff", "extract", str(DRAWN_CONFIG.relative_to(ROOT)), *DRAWN], cwd=ROOT,
+                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    missing = [cell for cell in DRAWN if not (EXTRACTED / f"{cell}.spice").is_file()]
+    if process.returncode != 0 or missing:
+        print(process.stdout, file=sys.stderr)
+        raise SystemExit("crossings: the drawn cells could not be extracted; run make layout first")
+    print(f"crossings: {', '.join(DRAWN)} extracted into {EXTRACTED}", flush=True)
+
+
+def drawn_netlists(text, extracted=EXTRACTED):
+    """The deck with each drawn cell's schematic swapped for its extracted netlist.
+
+    An extracted cell is flat, so the inner node xint1.xota.tail of the
+    schematic is xint1.xota_tail there.
+    """
+    def include(match):
+        path = Path(match.group(2))
+        if path.parent.name == "analog" and path.stem in DRAWN:
+            path = extracted / f"{path.stem}.spice"
+            if not path.is_file():
+                raise SystemExit(f"crossings: {path} is missing")
+        return f"{match.group(1)}{path}"
+
+    text = re.sub(r"(?im)^(\s*\.include\s+)(\S+)", include, text)
+    return re.sub(r"\b(xint1\.)(\w+(?:\.\w+)+)", lambda match: match[1] + match[2].replace(".", "_"), text)
+
+
+def write_deck(deck, run_dir, crossing, drawn=True):
     text, corner = ngrun.header(crossing, dict(CROSSINGS[crossing]))
     (run_dir / "header.spice").write_text(text)
 
     # keep the title line first
     lines = deck.read_text().splitlines(keepends=True)
     body = ngrun.absolute_includes("".join(lines[1:]), deck.parent)
+    if drawn:
+        body = drawn_netlists(body)
     (run_dir / "run.sp").write_text(lines[0] + text + body)
     return corner
 
@@ -179,11 +215,11 @@ def run_timed(command, cwd, env, log, minutes):
     return process.returncode, usage.ru_utime + usage.ru_stime
 
 
-def run_bench(crossing, bench, entry, out_dir, ngspice="ngspice"):
+def run_bench(crossing, bench, entry, out_dir, ngspice="ngspice", drawn=True):
     """One bench at one crossing: its figures, CPU seconds and, if it failed, why."""
     run_dir = (out_dir / crossing / bench).resolve()
     run_dir.mkdir(parents=True, exist_ok=True)
-    corner = write_deck(entry["deck"], run_dir, crossing)
+    corner = write_deck(entry["deck"], run_dir, crossing, drawn)
     result = {"crossing": crossing, "bench": bench, "folder": str(run_dir), "figures": {},
               "cpu_s": 0.0, "failed": ""}
     env = ngrun.environment(run_dir, crossing, corner)
@@ -286,18 +322,22 @@ def main():
     parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all eight")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at a time")
     parser.add_argument("--dir", type=Path, default=OUTPUT)
+    parser.add_argument("--schematic", action="store_true", help="simulate the drawn cells as schematics")
     args = parser.parse_args()
 
     crossings = args.crossing or list(CROSSINGS)
     benches = args.bench or BENCHES
     entries = bench_entries(names=benches)
     args.dir.mkdir(parents=True, exist_ok=True)
+    if not args.schematic:
+        extract_drawn()
 
     # Run every bench at every crossing
     started = time.time()
     work = [(crossing, bench) for bench in benches for crossing in crossings]
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        futures = [pool.submit(run_bench, crossing, bench, entries[bench], args.dir) for crossing, bench in work]
+        futures = [pool.submit(run_bench, crossing, bench, entries[bench], args.dir, "ngspice", not args.schematic)
+                   for crossing, bench in work]
         results = [future.result() for future in futures]
     wall = time.time() - started
 

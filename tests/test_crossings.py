@@ -191,3 +191,19 @@ def test_post_figures_are_added(tmp_path, monkeypatch):
     result = crossings.run_bench("ff_hot_lv", "comparator", entry, tmp_path / "out")
     assert result["failed"] == ""
     assert result["figures"]["decision_ns"] == pytest.approx(6.5)
+
+
+def test_drawn_cells_take_their_extracted_netlists(tmp_path):
+    crossings = load()
+    for cell in crossings.DRAWN:
+        (tmp_path / f"{cell}.spice").write_text(f".subckt {cell}\n.ends\n")
+    deck = ("t\n.include /p/analog/int1.spice\n.include /p/analog/ota2.spice\n.include /p/analog/ota.spice\n"
+            ".nodeset v(xint1.xota.tail)=2.28 v(xint1.vbcm)=0.83 v(xota.tail)=2.2\n")
+    text = crossings.drawn_netlists(deck, tmp_path)
+    assert f".include {tmp_path / 'int1.spice'}" in text
+    assert f".include {tmp_path / 'ota.spice'}" in text
+    assert ".include /p/analog/ota2.spice" in text
+    assert "v(xint1.xota_tail)=2.28" in text and "v(xint1.vbcm)=0.83" in text and "v(xota.tail)=2.2" in text
+    (tmp_path / "ota.spice").unlink()
+    with pytest.raises(SystemExit):
+        crossings.drawn_netlists(deck, tmp_path)

@@ -197,3 +197,64 @@ def test_select_latches_follow_the_netlist():
         convert.select_latches(".subckt int1 a b\n.ends\n")
     with pytest.raises(MeasureError):
         convert.select_latches(".subckt int2 a b\n.ends\n")
+
+
+PHASE_LOG = """edge_ns = 0.53
+edge_p2_fall_ns = 0.84
+edge_p2d_fall_ns = 1.49
+edge_p1_rise_ns = 3.46
+edge_p1d_rise_ns = 4.11
+edge_strobe_rise_ns = 3.51
+edge_pa_rise_ns = 29.59
+edge_pa_fall_ns = 82.85
+edge_p1_fall_ns = 83.20
+edge_p1d_fall_ns = 83.87
+edge_strobe_fall_ns = 83.19
+edge_p2_rise_ns = 85.80
+edge_p2d_rise_ns = 86.42
+"""
+
+
+def test_phase_edges_read_from_the_bench_log():
+    convert = load_convert()
+    edges = convert.read_edges(PHASE_LOG)
+    assert edges["pa_rise"] == pytest.approx(29.59)
+    assert edges["p2d_rise"] == pytest.approx(86.42)
+    assert list(edges) == list(convert.PHASE_EDGES)
+
+
+def test_phase_edges_reject_missing_and_outside_a_period():
+    convert = load_convert()
+    with pytest.raises(MeasureError):
+        convert.read_edges(PHASE_LOG.replace("edge_pa_rise_ns = 29.59\n", ""))
+    with pytest.raises(MeasureError):
+        convert.read_edges(PHASE_LOG.replace("29.59", "-29.59"))
+    with pytest.raises(MeasureError):
+        convert.read_edges(PHASE_LOG.replace("86.42", "186.42"))
+
+
+def test_breakpoints_lead_each_edge_and_cover_the_regeneration():
+    convert = load_convert()
+    times = convert.breakpoint_times(convert.read_edges(PHASE_LOG))
+    assert times == sorted(set(times))
+    for lead in convert.EDGE_LEADS_NS:
+        assert round(29.59 - lead, 3) in times
+    strobe = 3.51
+    window = [at for at in times if strobe <= at <= strobe + convert.REGENERATION_NS]
+    assert max(b - a for a, b in zip(window, window[1:])) <= convert.REGENERATION_SPACING_NS + 1e-9
+    assert window[-1] == pytest.approx(strobe + convert.REGENERATION_NS)
+    source = convert.breakpoint_source(times)
+    assert "r=0" in source and f"{convert.PERIOD_NS:.4f}n 0)" in source
+
+
+def test_recovery_in_percent_of_full_scale_either_order():
+    convert = load_convert()
+    cycles = 64
+    total = cycles * (cycles + 1) * (cycles + 2) // 6
+    # 0.2 mV apart is 0.01 % of the 2 V full scale
+    apart = round(3.5 * 0.0002 * total)
+    low, high = 160160, 160160 + apart
+    expected = 100 * (2 * apart / (7 * total)) / 2
+    assert convert.recovery_pct(high, low, cycles) == pytest.approx(expected)
+    assert convert.recovery_pct(low, high, cycles) == pytest.approx(expected)
+    assert expected == pytest.approx(0.01, rel=0.01)
