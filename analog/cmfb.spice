@@ -38,6 +38,13 @@ xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 xmrst cmc rst tie vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum switch, little charge to inject
 xmtie tie vdda vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; always on, about 200 kohm
 
+* Hold the outputs at vcm
+* While rst is high the OTA's output stage is off, so these switches alone set the
+* outputs, and the integrator's own reset joins each summing node to an output.
+* Small, because off they load the outputs during conversions with their junctions.
+xmhp outp rst vcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; vcm 1.5 V passes on the nmos alone
+xmhn outn rst vcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1     ; same as mhp
+
 * Hold vbcm
 * The refresh caps reach vbcm in phi2 with whatever charge the output common mode left
 * on them. During start-up this pulled the replica diode's node to -0.7 V at ff_cold.

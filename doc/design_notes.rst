@@ -190,6 +190,18 @@ Bias start-up record under signoff
    gave no value under ``signoff sim``. The deck now writes into its own run
    folder, where the post script finds it.
 
+Start-up bench wiring
+   The first startup deck connected the logic's buffers with their ports
+   swapped (sg13g2_buf_1 takes its output first), so CM_RST and int_rst
+   never fell. It now follows convert's wiring.
+
+Device voltages from the raw file
+   The saved internal nodes of the PSP model (``#di``, ``#si``, ``#gp``,
+   ``#bi``) read a few millivolts while their terminals sat at volts, so
+   they are no measure of a device's voltages. The startup post script takes
+   each hv device's drain, gate, source and bulk from ngspice's expanded
+   listing, and leaves the models' own nodes out of the rails' check.
+
 Bridge thresholds
    The bridges from the comparators and the clock into d_cosim first had no
    hysteresis. They now switch at 40 % and 60 % of VDDD and read a node in
@@ -265,18 +277,48 @@ vbcm disturbed by the refresh caps
    vbcm.
 
 Integrators at a rail during the power-up tie
-   The convert bench at tt (fast, 0 V, a hand run of the sweep's deck that
-   saved the integrator outputs) shows both integrators' outputs at 3.3 V
-   from the first clock edge until CM_RST falls, and back at the common mode
-   within one cycle after it; the model's loop-filter runs show them at
-   ground at ff_cold. So the tie of about 200 kohm does not hold the common
-   mode at tt either, contrary to the first runs under "CMFB start". It
-   holds cmc at vbcm while the refresh caps amount to about 1.6 Mohm at
-   6.144 MHz, so the switched-capacitor loop is too weak to hold the common
-   mode while the tie is on. CM_RST falls about five cycles before the first
-   integration cycle (1.35 against 2.2 us in that run), so no conversion sees
-   it, and it was left as it is; a tie that lets the common-mode loop work
-   would need a change to the drawn cmfb.
+   The convert bench at tt showed both integrators' outputs at 3.3 V from
+   the first clock edge until CM_RST fell, and the model's loop-filter runs
+   showed them at ground at ff_cold, because the tie of cmc to vbcm alone
+   leaves the common mode open loop. While CM_RST is high, each OTA's output
+   stage is now turned off and two 0.5/0.45 um switches in cmfb and cmfb2
+   hold the outputs at vcm. The summing nodes follow through the
+   integrators' own reset switches, which int_rst holds closed throughout
+   the logic's reset, so no further switch is needed. cmc stays tied to
+   vbcm, so the sense caps start charged to vcm - vbcm. Off, the hold
+   switches load each output with the junction of one minimum device. The
+   startup bench prints each output common mode at the first I0 strobe, the
+   largest excursion beyond the rails, the largest hv device voltage and the
+   currents from VDDA and VCM while held.
+
+Output stage held against the class-AB bias
+   The first startup run at tt, with the OTAs' hold switches alone, left xa
+   at 0.58 V and ya at 0.25 V while held, so both output devices conducted
+   and the outputs sat at 3.29 V. The outputs then drove 0.3 mA into the
+   cmfb hold switches and VCM, and VDDA gave 2.0 mA. The floating class-AB
+   pair stays on between xa and ya, and it is far stronger than the 1 um
+   switches that pull xa up and ya down. Two more switches per OTA, abp to
+   vdda (pmos, gate holdb) and abn to vssa (nmos, gate hold), turn the
+   floating pair off. A hand run of the startup deck with these switches in
+   both OTAs held the outputs at vcm, with 526 uA from VDDA and 0.1 uA from
+   VCM at tt. They are not yet in ``analog/ota.spice`` or
+   ``analog/ota2.spice``, so the startup rows fail until they are.
+
+Tie node above VDDA during the ramp
+   The node between cmfb's tie switch and its 0.5/10 um channel has only
+   junctions on it. In the startup run at tt it rose 0.36 V above VDDA
+   26 ns into the supply ramp, carried by the long channel's gate charge,
+   and the same node in cmfb2 rose 0.34 V. A 50 fF cap from the node to
+   vssa removed the excursion in a hand run. The cap is not drawn yet, so
+   it is not in the schematics either, and the node is still the largest
+   excursion once the output stages are held.
+
+Bias outputs above VDDA during the ramp
+   With the 100 ns ramp of the converter's sequence, the comparators' bias
+   outputs (ib_cmp0 to ib_cmp6) rose 0.31 V above VDDA 70 ns into the ramp
+   at tt, while the bias core started. Each 8/8 um output pmos couples its
+   gate's swing into a drain that only a 2/2 um diode loads. This is over
+   the 0.3 V limit by 13 mV and is not mended yet.
 
 Settling that moved with the operating-point guesses
    The drawn int1's settling at ss_hot read 51.13 ns with the operating-point

@@ -64,9 +64,11 @@ set nmosRow {
     {xmbp rbp p2 vbcm}
     {xmcp rbp p1 cmc}
     {xmvp rtp p2 vcm}
+    {xmhp vcm rst outp}
     {xmop rtp p1 outp}
     {xmrst cmc rst tie}
     {xmon outn p1 rtn}
+    {xmhn outn rst vcm}
     {xmvn vcm p2 rtn}
     {xmcn cmc p1 rbn}
     {xmbn vbcm p2 rbn}
