@@ -101,7 +101,9 @@ option method=gear reltol=1e-3 klu
 listing e > startup_devices.txt
 
 * Run past the first I0 strobe, every node saved
-tran 0.5n 2200n 0 2n uic
+* The step is held to 1 ns: with 2 ns the transient stopped at the first
+* clock edge at ff_cold once the output stages were held off.
+tran 0.5n 2200n 0 1n uic
 echo "startup: transient done"
 write startup.raw
 echo "startup: waveforms written"

@@ -195,6 +195,12 @@ Start-up bench wiring
    swapped (sg13g2_buf_1 takes its output first), so CM_RST and int_rst
    never fell. It now follows convert's wiring.
 
+Start-up transient that stopped at ff_cold
+   With both OTAs' output stages held off (the hand run above), the startup
+   transient at ff_cold stopped at the first CLK edge (501.9 ns, timestep
+   too small at vdda) with a largest step of 2 ns. With 1 ns it ran
+   through, and the deck now holds the step to 1 ns at every corner.
+
 Device voltages from the raw file
    The saved internal nodes of the PSP model (``#di``, ``#si``, ``#gp``,
    ``#bi``) read a few millivolts while their terminals sat at volts, so

@@ -59,12 +59,13 @@ N integration cycles.
 | BUSY | out | VDDD | high from the first reset cycle until the rise that loads DATA |
 
 Hold RST_N low while VDDA and VDDD ramp, and start CLK once they are in range.
-While the logic is in reset, CM_RST ties both integrators' common-mode control
-to its replica level, so that the capacitors of the common-mode loops start
-charged. The integrator outputs sit at a rail while the tie is on and come
-back to the common mode within a cycle of its release, about five cycles
-before the first integration cycle (`doc/design_notes.rst`, "Integrators at a
-rail during the power-up tie").
+While the logic is in reset, CM_RST turns both OTAs' output stages off, holds
+the integrator outputs at VCM through small switches in the CMFBs and ties the
+common-mode control to its replica level, so that the capacitors of the
+common-mode loops start charged. The integrators' own reset holds the summing
+nodes at the outputs. The output stages are not yet fully off while held, so
+the outputs still reach VDDA (`doc/design_notes.rst`, "Output stage held
+against the class-AB bias").
 A single START pulse gives one result: DATA loads with VALID two rises after
 the last integration cycle, and BUSY falls at that rise.
 
