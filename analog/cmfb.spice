@@ -37,6 +37,9 @@ xmbn rbn p2 vbcm vssa sg13_hv_nmos w=0.5u l=0.45u ng=1
 * drove it to -0.7 V at each release.
 xmrst cmc rst tie vssa sg13_hv_nmos w=0.5u l=0.45u ng=1      ; minimum switch, little charge to inject
 xmtie tie vdda vbcm vssa sg13_hv_nmos w=0.5u l=10u ng=1      ; always on, about 200 kohm
+* The long channel's gate charge lifted the bare tie node 0.36 V above vdda
+* during the supply ramp, so the node gets a cap to ground.
+xctie tie vssa cap_cmim w=5.77u l=5.77u                      ; 50 fF, against the charge of the long channel
 
 * Hold the outputs at vcm
 * While rst is high the OTA's output stage is off, so these switches alone set the

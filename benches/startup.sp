@@ -95,15 +95,16 @@ cyn yn 0 200f
 
 .control
 set num_threads=1
-option method=gear reltol=1e-3 klu
+* Trapezoidal integration, as convert uses. Under Gear with reltol 1e-3 the
+* transient stopped at ff_cold with either output hold, and with reltol 1e-4
+* it took over a minute.
+option method=trap reltol=1e-3 klu
 
 * List every device with its nodes
 listing e > startup_devices.txt
 
 * Run past the first I0 strobe, every node saved
-* The step is held to 1 ns: with 2 ns the transient stopped at the first
-* clock edge at ff_cold once the output stages were held off.
-tran 0.5n 2200n 0 1n uic
+tran 0.5n 2200n 0 2n uic
 echo "startup: transient done"
 write startup.raw
 echo "startup: waveforms written"

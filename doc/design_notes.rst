@@ -196,10 +196,14 @@ Start-up bench wiring
    never fell. It now follows convert's wiring.
 
 Start-up transient that stopped at ff_cold
-   With both OTAs' output stages held off (the hand run above), the startup
-   transient at ff_cold stopped at the first CLK edge (501.9 ns, timestep
-   too small at vdda) with a largest step of 2 ns. With 1 ns it ran
-   through, and the deck now holds the step to 1 ns at every corner.
+   Under Gear with reltol 1e-3 the startup transient at ff_cold stopped
+   with a timestep too small at vdda: at the first CLK edge (501.9 ns) with
+   a largest step of 2 ns and both output stages held off, and at 1.66 us
+   with a largest step of 1 ns and the OTAs' present hold. Gear with reltol
+   1e-4 ran through both but took 66 to 80 s of CPU. The deck now uses the
+   trapezoidal rule with reltol 1e-3 and 2 ns, as convert does, which ran
+   through both in 24 to 26 s and agreed with the reltol 1e-4 runs within
+   1.5 mV of common mode and 0.02 V of excursion.
 
 Device voltages from the raw file
    The saved internal nodes of the PSP model (``#di``, ``#si``, ``#gp``,
@@ -311,13 +315,12 @@ Output stage held against the class-AB bias
    ``analog/ota2.spice``, so the startup rows fail until they are.
 
 Tie node above VDDA during the ramp
-   The node between cmfb's tie switch and its 0.5/10 um channel has only
+   The node between cmfb's tie switch and its 0.5/10 um channel had only
    junctions on it. In the startup run at tt it rose 0.36 V above VDDA
    26 ns into the supply ramp, carried by the long channel's gate charge,
    and the same node in cmfb2 rose 0.34 V. A 50 fF cap from the node to
-   vssa removed the excursion in a hand run. The cap is not drawn yet, so
-   it is not in the schematics either, and the node is still the largest
-   excursion once the output stages are held.
+   vssa (xctie) now holds it below VDDA. In the drawn cmfb the cap sits
+   over the device rows, which carry no Metal5, so the cell keeps its size.
 
 Bias outputs above VDDA during the ramp
    With the 100 ns ramp of the converter's sequence, the comparators' bias

@@ -432,6 +432,38 @@ foreach column $columns {
     rect m4 [expr {$x - 0.15}] [tcl::mathfunc::min {*}$ys] [expr {$x + 0.15}] [tcl::mathfunc::max {*}$ys]
 }
 
+# Draw the tie node's cap over the rows
+# The rows carry no Metal5, so the cap sits above them. Its top plate drops through
+# an island to a column on the tie track, and its bottom plate runs to the right ring.
+set tieSize 5.77
+set nsourceLevel [expr {[dict get $levelOf nmos] - 1}]
+set tieY [trackY $nsourceLevel tie]
+set tieLeft [lindex [lsearch -inline -index 3 [lsearch -all -inline -index 0 $terminals tie] xmrst] 1]
+set tieRight [lindex [lsearch -inline -index 3 [lsearch -all -inline -index 0 $terminals tie] xmtie] 1]
+set tieX {}
+for {set x [snap [expr {$tieRight - 0.6}]]} {$x > $tieLeft + 0.6} {set x [snap [expr {$x - 0.2}]]} {
+    if {![conflicts $x $nsourceLevel $ntapLevel]} {
+        set tieX $x
+        break
+    }
+}
+if {$tieX eq ""} {error "no column for the tie cap"}
+set plateBottom [snap [expr {[dict get $levelBottom $ntapLevel] - $tieSize - 3.0}]]
+set islandY [expr {$plateBottom - 1.0}]
+box values [snap [expr {$tieX - $tieSize / 2.0 - 0.6}]] $plateBottom [snap [expr {$tieX - $tieSize / 2.0 - 0.6}]] $plateBottom
+magic::gencell sg13g2::cap_cmim xctie w $tieSize l $tieSize
+set cy [snap [expr {$plateBottom + $tieSize / 2.0 + 0.6}]]
+rect m5 [expr {$tieX - 0.6}] [expr {$islandY - 1.45}] [expr {$tieX + 0.6}] [expr {$islandY + 0.6}]
+rect via5 [expr {$tieX - 0.31}] [expr {$islandY - 0.31}] [expr {$tieX + 0.31}] [expr {$islandY + 0.31}]
+rect m6 [expr {$tieX - 0.9}] [expr {$islandY - 0.65}] [expr {$tieX + 0.9}] [expr {$cy - $tieSize / 2.0 + 1.0}]
+via 4 $tieX [expr {$islandY - 1.1}]
+via 3 $tieX $tieY
+rect m4 [expr {$tieX - 0.15}] $tieY [expr {$tieX + 0.15}] [expr {$islandY - 1.1}]
+set ringX [expr {$cellWidth - $ringWidth / 2.0}]
+rect m5 [expr {$tieX + $tieSize / 2.0}] [expr {$cy - 0.5}] [expr {$ringX + 0.2}] [expr {$cy + 0.5}]
+stack $ringX $cy 1 5
+puts "tie cap at x=$tieX, plate from y=$plateBottom"
+
 # Draw the substrate ring
 drawRing $cellWidth $cellHeight $ringWidth
 
