@@ -309,10 +309,12 @@ Output stage held against the class-AB bias
    pair stays on between xa and ya, and it is far stronger than the 1 um
    switches that pull xa up and ya down. Two more switches per OTA, abp to
    vdda (pmos, gate holdb) and abn to vssa (nmos, gate hold), turn the
-   floating pair off. A hand run of the startup deck with these switches in
-   both OTAs held the outputs at vcm, with 526 uA from VDDA and 0.1 uA from
-   VCM at tt. They are not yet in ``analog/ota.spice`` or
-   ``analog/ota2.spice``, so the startup rows fail until they are.
+   floating pair off. Hand runs of the startup deck with these switches in
+   both OTAs held the outputs at vcm at all four corners, with 420 to 543 uA
+   from VDDA and 0.09 to 0.15 uA from VCM while held, and each output common
+   mode within 59 mV of VCM at the first I0 strobe. They are not yet in
+   ``analog/ota.spice`` or ``analog/ota2.spice``, so the startup excursion
+   row fails until they are.
 
 Tie node above VDDA during the ramp
    The node between cmfb's tie switch and its 0.5/10 um channel had only
@@ -325,9 +327,19 @@ Tie node above VDDA during the ramp
 Bias outputs above VDDA during the ramp
    With the 100 ns ramp of the converter's sequence, the comparators' bias
    outputs (ib_cmp0 to ib_cmp6) rose 0.31 V above VDDA 70 ns into the ramp
-   at tt, while the bias core started. Each 8/8 um output pmos couples its
-   gate's swing into a drain that only a 2/2 um diode loads. This is over
-   the 0.3 V limit by 13 mV and is not mended yet.
+   at tt in the first startup deck, while the bias core started. Each 8/8 um
+   output pmos couples its gate's swing into its drain, and the deck loaded
+   each output with the comparator's 2/2 um diode alone. With the
+   comparator's 1/4 um mirror gate added, as in the comparator, the outputs
+   rise 0.19 to 0.29 V above VDDA (ss_hot, tt and ff_cold).
+
+Phase generator stack node below ground
+   In the startup runs at ss_hot and ff_cold the node between the series
+   nmos of the adder reset's NAND in phase_gen (stack_a) falls 0.24 to
+   0.32 V below ground at each CLK rise, during conversions as well as at
+   power-up. It is the largest excursion once the output stages are held
+   off (0.31 V at ss_hot, 0.32 V at ff_cold), over the 0.3 V limit, and is
+   not mended yet.
 
 Settling that moved with the operating-point guesses
    The drawn int1's settling at ss_hot read 51.13 ns with the operating-point

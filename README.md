@@ -64,8 +64,8 @@ the integrator outputs at VCM through small switches in the CMFBs and ties the
 common-mode control to its replica level, so that the capacitors of the
 common-mode loops start charged. The integrators' own reset holds the summing
 nodes at the outputs. The output stages are not yet fully off while held, so
-the outputs still reach VDDA (`doc/design_notes.rst`, "Output stage held
-against the class-AB bias").
+the outputs still reach VDDA (design notes, "Output stage held against the
+class-AB bias").
 A single START pulse gives one result: DATA loads with VALID two rises after
 the last integration cycle, and BUSY falls at that rise.
 
