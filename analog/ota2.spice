@@ -72,10 +72,14 @@ xmoutnb outn yb vssa vssa sg13_hv_nmos w=7.5u l=0.6u ng=5      ; same as outna
 * Power-up hold
 * While hold is high the output stage is off (xa at vdda, ya at ground), so
 * the switches that hold the outputs at vcm carry no current from the OTA.
+* The floating class-AB pair is turned off too, because it is far stronger than
+* the hold switches and pulled xa and ya together.
 xhxa xa holdb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; sources the 40 uA of the pmos cascode
 xhxb xb holdb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1        ; same as hxa
 xhya ya hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; sinks the 40 uA of the nmos cascode
 xhyb yb hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; same as hya
+xhabp abp holdb vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1      ; floating pmos gates to vdda
+xhabn abn hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1      ; floating nmos gates to ground
 
 * Miller compensation
 xccxa xa rxa cap_cmim w=11.5u l=11.5u                          ; 0.2 pF
