@@ -186,10 +186,12 @@ def deck_text(header, netlist, inputs, cycles, stop_ns, mode, hold_code=None, op
         breaks = "\n* breakpoints at the phase edges and through the latch regeneration\n" + breakpoint_source(breakpoints)
     saved = ""
     written = ""
+    saved_listing = ""
     if nodes is not None:
         # every node, for the excursion beyond the rails
         saved = " " + " ".join(f"v({node})" for node in nodes)
         written = "set filetype=binary\nwrite nodes.raw" + saved + "\n"
+        saved_listing = "listing e > devices.txt\n"
     return f"""convert
 .include {header}
 .include {netlist}
@@ -247,7 +249,7 @@ abridge_sel [{holds} xmod.p2 xmod.p2d] [{select_d} phase2 phase2d] to_digital_hv
 set num_threads=1
 option {options}
 save i(vvdda) i(vvddd) i(vvrefp) i(vvrefn) i(vvcm){saved}
-{integrator}tran 2n {stop_ns:.3f}n 0 {max_step_ns}n uic
+{saved_listing}{integrator}tran 2n {stop_ns:.3f}n 0 {max_step_ns}n uic
 {hold_write}{written}eprint valid busy int_rst {data} > data.txt
 eprint {select_d} phase2 phase2d > select.txt
 eprint sample_d {therm_d} > therm.txt
@@ -406,16 +408,19 @@ def node_list(header, netlist, run_dir, env):
 
 
 def rail_figures(folder):
-    """Largest excursion beyond the rails after the supply ramp, and the widest node span, in V."""
+    """Largest excursion of a node beyond the rails and largest voltage across an hv device, after the supply ramp.
+
+    The ramp is left out because every node lags a rail that moves.
+    """
     raw = folder / "nodes.raw"
-    names, data = rails.read_raw(raw)
-    volts, node, at = rails.excursion(names, data, "v(vdda)", start=RAMP_NS * 1e-9)
-    span, span_at = rails.widest_span(names, data, start=RAMP_NS * 1e-9)
-    where = f"{node} at {at * 1e6:.3f} us" if node else "no node"
-    print(f"convert: {folder.name}: {volts:.3f} V beyond the rails ({where}), "
-          f"widest span {span:.3f} V at {span_at * 1e6:.3f} us", file=sys.stderr)
+    vectors, kinds = rails.read_raw(raw)
+    vectors = rails.after(vectors, RAMP_NS * 1e-9)
+    volts, node = rails.excursion(rails.vector(vectors, "vdda"), rails.node_voltages(vectors, kinds))
+    device_volts, device = rails.device_voltage(rails.read_devices(folder / "devices.txt"), vectors)
+    print(f"convert: {folder.name}: {volts:.3f} V beyond the rails on {node or 'no node'}, "
+          f"{device_volts:.3f} V across {device}", file=sys.stderr)
     raw.unlink()
-    return volts, span
+    return volts, device_volts
 
 
 def power_mw(run_dir, vdd, vddd):
@@ -614,7 +619,7 @@ def main():
         for folder, (volts, span) in excursions.items():
             suffix = "" if folder.name == "overrange" else f"_{folder.name}"
             print(f"excursion{suffix}_v = {volts:.4f}")
-            print(f"device_span{suffix}_v = {span:.4f}")
+            print(f"device{suffix}_v = {span:.4f}")
         print(f"retried_transients = {retried}")
         print(f"cpu_s = {cpu:.1f}")
     except (measure.MeasureError, OSError, ValueError, KeyError) as error:
