@@ -312,9 +312,8 @@ Output stage held against the class-AB bias
    floating pair off. Hand runs of the startup deck with these switches in
    both OTAs held the outputs at vcm at all four corners, with 420 to 543 uA
    from VDDA and 0.09 to 0.15 uA from VCM while held, and each output common
-   mode within 59 mV of VCM at the first I0 strobe. They are not yet in
-   ``analog/ota.spice`` or ``analog/ota2.spice``, so the startup excursion
-   row fails until they are.
+   mode within 59 mV of VCM at the first I0 strobe. Both OTAs now carry
+   them (xhabp, xhabn).
 
 Tie node above VDDA during the ramp
    The node between cmfb's tie switch and its 0.5/10 um channel had only
@@ -335,11 +334,15 @@ Bias outputs above VDDA during the ramp
 
 Phase generator stack node below ground
    In the startup runs at ss_hot and ff_cold the node between the series
-   nmos of the adder reset's NAND in phase_gen (stack_a) falls 0.24 to
-   0.32 V below ground at each CLK rise, during conversions as well as at
-   power-up. It is the largest excursion once the output stages are held
-   off (0.31 V at ss_hot, 0.32 V at ff_cold), over the 0.3 V limit, and is
-   not mended yet.
+   nmos of the adder reset's NAND in phase_gen (stack_a) fell 0.24 to
+   0.32 V below ground once a cycle, during conversions as well as at
+   power-up. It was the largest excursion once the output stages were held
+   off. The clock device sat on top, so when ramp_done fell in phi2 with the
+   clock low, the stack node floated and the falling gate pulled it down
+   through its overlap. ramp_done, the input that arrives last, is now on
+   top. The phase_gen deck at ff_cold then shows the node 14 mV below
+   ground at its lowest after the first cycle, and strobe_to_pa_ns and
+   nonoverlap_ns are unchanged (15.73 and 1.25 ns).
 
 Settling that moved with the operating-point guesses
    The drawn int1's settling at ss_hot read 51.13 ns with the operating-point
