@@ -37,6 +37,16 @@ xrspp sump rstb outn vdda sg13_hv_pmos w=8u l=0.4u ; 1 um wide gave 54 deg at ff
 xrsn sumn rst outp vssa sg13_hv_nmos w=4u l=0.45u
 xrsnp sumn rstb outp vdda sg13_hv_pmos w=8u l=0.4u
 
+* limiters across Cf2
+* Past full scale the integrators rail, the OTA leaves its loop and the
+* summing node walks below ground. A diode-connected pair across each
+* feedback cap conducts from about 0.8 V up, far outside the swing of a
+* conversion, so the OTA stays in its loop and the output stops near VCM +- 0.8 V.
+xlimpa sump sump outn vssa sg13_hv_nmos w=2u l=0.5u ; sinks the input charge of a railed cycle
+xlimpb outn outn sump vssa sg13_hv_nmos w=2u l=0.5u
+xlimna sumn sumn outp vssa sg13_hv_nmos w=2u l=0.5u
+xlimnb outp outp sumn vssa sg13_hv_nmos w=2u l=0.5u
+
 * wiring
 xwtp topp vssa cparasitic c=5f
 xwtn topn vssa cparasitic c=5f
