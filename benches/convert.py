@@ -18,8 +18,7 @@ sys.path.insert(0, str(ROOT))
 from nowel_tally import measure  # noqa: E402
 from nowel_tally.events import bus_value, read_eprint  # noqa: E402
 
-sys.path.insert(0, str(ROOT / "benches"))
-import model as model_bench  # noqa: E402
+from nowel_tally import fit as model_fit  # noqa: E402
 
 PERIOD_NS = 1e3 / 6.144
 # CLK starts 0.4 us after the supplies have ramped, as the power-up sequence
@@ -381,7 +380,7 @@ def main():
     pool = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     loop_fit = None
     if args.hold is None and args.figures == "convert":
-        loop_fit = pool.submit(model_bench.loop_filter, header, netlist, run_dir / "model", env)
+        loop_fit = pool.submit(model_fit.loop_filter, header, netlist, run_dir / "model", env)
 
     wall = time.time()
     pending = list(runs)
@@ -458,11 +457,11 @@ def main():
                 print(f"voltage = {measure.code_to_voltage(code, cycles):.6f}")
             print(f"disagreements = {differing}")
         else:
-            predicted = model_bench.model_codes(fit, inputs, cycles)
+            predicted = model_fit.model_codes(fit, inputs, cycles)
             for vin, code in zip(inputs, predicted):
                 print(f"convert: the model gives code {code} for {vin:+.4f} V", file=sys.stderr)
             print(f"code_error_pct = {measure.code_error_pct(inputs, codes, cycles):.5f}")
-            print(f"model_error_pct = {model_bench.model_error_pct(predicted, codes, cycles):.5f}")
+            print(f"model_error_pct = {model_fit.model_error_pct(predicted, codes, cycles):.5f}")
             print(f"residual_pct = {measure.residual_pct(inputs, codes, cycles):.5f}")
             print(f"power_mw = {sum(sum(power.values()) for power in powers) / len(powers):.4f}")
             for supply in ("vdda", "vddd", "ref"):

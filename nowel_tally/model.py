@@ -21,6 +21,14 @@ QUANTIZER_STEP_V = 0.031
 NOISE_SEED = 1001
 MISMATCH_SEED = 2002
 
+# Noise is drawn in blocks of this many cycles, longer than a record of 1,024
+# precise conversions, so a record's flicker noise is one sequence.
+NOISE_BLOCK_CYCLES = 1 << 19
+
+# Noise terms of the parameters, as the model bench hands them over
+NOISE_FIELDS = ("int1_noise_v", "int1_spectrum_hz", "int1_spectrum_v2_hz", "int2_noise_v", "adder_noise_v",
+                "comparator_noise_v")
+
 
 @dataclass(frozen=True)
 class Parameters:
@@ -37,7 +45,12 @@ class Parameters:
     adder_x2: float = ADDER_X2
     thresholds: tuple = IDEAL_THRESHOLDS
     units: tuple = (1.0,) * UNITS
+    offset2_v: float = 0.0
     int1_noise_v: float = 0.0
+    int1_spectrum_hz: tuple = ()
+    int1_spectrum_v2_hz: tuple = ()
+    int2_noise_v: float = 0.0
+    adder_noise_v: float = 0.0
     comparator_noise_v: float = 0.0
     quantizer_step_v: float = QUANTIZER_STEP_V
 
@@ -81,14 +94,101 @@ def rotate(count, pointer):
     return mask
 
 
+def advance(pointer, count):
+    """The DWA pointer after a code of count units."""
+    return (pointer + count) % UNITS
+
+
 def dwa_masks(counts):
     """Select masks of one conversion, the pointer starting at unit 0."""
     pointer = 0
     masks = []
     for count in counts:
         masks.append(rotate(int(count), pointer))
-        pointer = (pointer + int(count)) % UNITS
+        pointer = advance(pointer, int(count))
     return masks
+
+
+def spectrum_density(frequency_hz, spectrum_hz, spectrum_v2_hz):
+    """A tabulated one-sided density at the given frequencies.
+
+    The table is interpolated in log-log. Below its first point it is carried
+    on as 1/f, because flicker noise dominates there, and above its last
+    point it is zero.
+    """
+    table_f = np.asarray(spectrum_hz, dtype=float)
+    table_s = np.asarray(spectrum_v2_hz, dtype=float)
+    if table_f.ndim != 1 or table_f.size < 2 or table_f.shape != table_s.shape:
+        raise ValueError("a noise spectrum needs two points or more, with one density each")
+    if not (np.all(np.isfinite(table_f)) and np.all(np.isfinite(table_s))):
+        raise ValueError("a noise spectrum holds a value that is not finite")
+    if table_f[0] <= 0 or np.any(np.diff(table_f) <= 0) or np.any(table_s <= 0):
+        raise ValueError("a noise spectrum needs rising, positive frequencies and positive densities")
+    frequency_hz = np.asarray(frequency_hz, dtype=float)
+    density = np.exp(np.interp(np.log(frequency_hz), np.log(table_f), np.log(table_s)))
+    below = frequency_hz < table_f[0]
+    density[below] = table_s[0] * table_f[0] / frequency_hz[below]
+    density[frequency_hz > table_f[-1]] = 0.0
+    return density
+
+
+def coloured_noise(spectrum_hz, spectrum_v2_hz, cycles, rng, clock_hz=CLOCK_HZ):
+    """A sequence of cycles samples, one per clock, whose density follows the table up to half the clock.
+
+    Each frequency bin of the record gets a Gaussian phasor of the power in
+    its band, so the variance of the sequence is the integral of the density
+    from clock/cycles to clock/2.
+    """
+    bins = np.arange(1, cycles // 2 + 1) * clock_hz / cycles
+    power = spectrum_density(bins, spectrum_hz, spectrum_v2_hz) * clock_hz / cycles
+    if cycles % 2 == 0:
+        power[-1] = 0.0
+    phasors = np.zeros(cycles // 2 + 1, dtype=complex)
+    phasors[1:] = (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size)) * np.sqrt(power) * cycles / 2
+    return np.fft.irfft(phasors, n=cycles)
+
+
+class NoiseSource:
+    """Per-cycle noise of every term, drawn block by block from one seed.
+
+    Each call to take() continues the same sequences, so back-to-back
+    conversions see noise that moves between them as it would on silicon.
+    """
+
+    def __init__(self, params, seed=NOISE_SEED, comparator_sigma=0.0, adder_sigma=0.0):
+        self.params = params
+        self.rng = np.random.default_rng(seed)
+        self.comparator_sigma = comparator_sigma
+        self.adder_sigma = adder_sigma
+        self.coloured = len(params.int1_spectrum_hz) > 0
+        self.blocks = {}
+        self.position = NOISE_BLOCK_CYCLES
+
+    def new_block(self):
+        p = self.params
+        cycles = NOISE_BLOCK_CYCLES
+        int1 = p.int1_noise_v * self.rng.standard_normal(cycles)
+        if self.coloured:
+            int1 += coloured_noise(p.int1_spectrum_hz, p.int1_spectrum_v2_hz, cycles, self.rng)
+        self.blocks = {
+            "int1": int1,
+            "int2": p.int2_noise_v * self.rng.standard_normal(cycles),
+            "adder": self.adder_sigma * self.rng.standard_normal(cycles),
+            "comparators": self.comparator_sigma * self.rng.standard_normal((cycles, UNITS)),
+        }
+        self.position = 0
+
+    def take(self, cycles):
+        """The next cycles samples of each term."""
+        parts = []
+        while cycles > 0:
+            if self.position == NOISE_BLOCK_CYCLES:
+                self.new_block()
+            count = min(cycles, NOISE_BLOCK_CYCLES - self.position)
+            parts.append({name: block[self.position:self.position + count] for name, block in self.blocks.items()})
+            self.position += count
+            cycles -= count
+        return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
 
 
 def unit_mismatch(sigma, seed=MISMATCH_SEED):
@@ -101,24 +201,27 @@ class Modulator:
     """The loop of the architecture, one clock cycle at a time.
 
         x1[n+1] = leak1 x1[n] + b1 (g c u[n] + offset - d[n] + e1[n])
-        x2[n+1] = leak2 x2[n] + b2 x1[n]
-        y[n]    = adder_gain (u[n-1] + a1 x1[n] + a2 x2[n]) + e2[n]
+        x2[n+1] = leak2 x2[n] + b2 (x1[n] + e2[n]) + offset2
+        y[n]    = adder_gain (u[n-1] + a1 x1[n] + a2 x2[n]) + ea[n]
         d[n]    = sum of +-unit / 7 over the units, + where selected
 
     c is the mean unit, g the input's gain against the reference, u the
     input and d the DAC level in units of the reference. b1 and b2 are the
     integrators' effective gains a step, so they hold each step's settling
     error, and the leaks hold the OTAs' finite gain. e1 is the first
-    integrator's noise referred to the input and e2 the comparator noise
-    referred to the adder sum. The adder weights a1 and a2 are its
-    capacitor ratios against the input, 2/b1 and 1/(b1 b2) by design, and
-    the thresholds are the ladder's taps over the adder's scale.
+    integrator's noise referred to the input, white per sample plus the
+    part of its spectrum below half the clock as one sequence over the
+    record. e2 is the second integrator's noise referred to its input, ea
+    the adder's sampled noise, and each comparator adds its own noise to y
+    before its threshold. The adder weights a1 and a2 are its capacitor
+    ratios against the input, 2/b1 and 1/(b1 b2) by design, and the
+    thresholds are the ladder's taps over the adder's scale. Every
+    conversion starts with its reset cycles, in which the noise moves on.
     """
 
     def __init__(self, params=None, dwa=True, seed=NOISE_SEED):
         self.params = params or Parameters()
         self.dwa = dwa
-        self.rng = np.random.default_rng(seed)
         p = self.params
         self.units = np.asarray(p.units, dtype=float)
         if self.units.shape != (UNITS,):
@@ -126,7 +229,9 @@ class Modulator:
         self.thresholds = np.asarray(p.thresholds, dtype=float)
         if self.thresholds.shape != (UNITS,):
             raise ValueError("seven thresholds are needed")
-        self.comparator_sigma = p.comparator_noise_v * (2 / UNITS) / p.quantizer_step_v
+        volts_to_sum = (2 / UNITS) / p.quantizer_step_v
+        self.noise = NoiseSource(p, seed, p.comparator_noise_v * volts_to_sum, p.adder_noise_v * volts_to_sum)
+        self.masks = []
         self.levels = np.array([[1.0 if mask >> unit & 1 else -1.0 for unit in range(UNITS)]
                                 for mask in range(1 << UNITS)]) @ self.units / UNITS
 
@@ -138,29 +243,36 @@ class Modulator:
         x1 = 0.0
         x2 = 0.0
         mean_unit = self.units.mean()
-        noise1 = p.int1_noise_v * self.rng.standard_normal(cycles) if p.int1_noise_v else np.zeros(cycles)
-        noise2 = self.comparator_sigma * self.rng.standard_normal(cycles) if self.comparator_sigma else np.zeros(cycles)
+
+        # take the noise of the reset cycles and of this conversion
+        noise = self.noise.take(RESET_CYCLES + cycles)
+        noise1 = noise["int1"][RESET_CYCLES:]
+        noise2 = noise["int2"][RESET_CYCLES:]
+        thresholds = self.thresholds - noise["comparators"][RESET_CYCLES:] - noise["adder"][RESET_CYCLES:, None]
+
         counts = np.empty(cycles, dtype=np.int64)
+        self.masks = []
         pointer = 0
         previous = inputs[0]
         for n in range(cycles):
             u = inputs[n]
 
             # quantize the adder sum
-            y = p.adder_gain * (previous + p.adder_x1 * x1 + p.adder_x2 * x2) + noise2[n]
-            count = int(np.count_nonzero(y > self.thresholds))
+            y = p.adder_gain * (previous + p.adder_x1 * x1 + p.adder_x2 * x2)
+            count = int(np.count_nonzero(y > thresholds[n]))
 
             # select the units
             if self.dwa:
                 mask = rotate(count, pointer)
-                pointer = (pointer + count) % UNITS
+                pointer = advance(pointer, count)
             else:
                 mask = (1 << count) - 1
             d = self.levels[mask]
+            self.masks.append(mask)
 
             # integrate
             x1, x2 = (p.leak1 * x1 + p.b1 * (mean_unit * p.input_gain * u + p.offset_v - d + noise1[n]),
-                      p.leak2 * x2 + p.b2 * x1)
+                      p.leak2 * x2 + p.b2 * (x1 + noise2[n]) + p.offset2_v)
             counts[n] = count
             previous = u
         return counts

@@ -16,8 +16,18 @@ def selected_units(mask):
     return [unit for unit in range(model.UNITS) if mask >> unit & 1]
 
 
+def held_code_masks(count, cycles):
+    """The masks that the loop's own pointer selects while every strobe gives count units."""
+    far = 1e9
+    thresholds = tuple([-far] * count + [far] * (model.UNITS - count))
+    modulator = model.Modulator(model.Parameters(thresholds=thresholds))
+    counts = modulator.convert(np.zeros(cycles))
+    assert list(counts) == [count] * cycles
+    return modulator.masks
+
+
 def test_constant_code_two_advances_two_units_and_wraps():
-    masks = model.dwa_masks([2] * 8)
+    masks = held_code_masks(2, 8)
     print("selected units:", [selected_units(mask) for mask in masks])
     expected = [[0, 1], [2, 3], [4, 5], [0, 6], [1, 2], [3, 4], [5, 6], [0, 1]]
     assert [selected_units(mask) for mask in masks] == expected
@@ -25,9 +35,24 @@ def test_constant_code_two_advances_two_units_and_wraps():
 
 def test_dwa_uses_every_unit_equally_over_seven_cycles():
     for count in range(1, 7):
-        masks = model.dwa_masks([count] * 7)
+        masks = held_code_masks(count, 7)
         uses = [sum(mask >> unit & 1 for mask in masks) for unit in range(model.UNITS)]
+        print(f"code {count}: uses {uses}")
         assert uses == [count] * model.UNITS
+
+
+def test_dwa_pointer_restarts_at_unit_zero_each_conversion():
+    far = 1e9
+    modulator = model.Modulator(model.Parameters(thresholds=(-far, -far, -far, far, far, far, far)))
+    modulator.convert(np.zeros(5))
+    modulator.convert(np.zeros(5))
+    assert selected_units(modulator.masks[0]) == [0, 1, 2]
+
+
+def test_open_loop_selects_follow_the_loop():
+    modulator = model.Modulator(model.Parameters())
+    counts = modulator.convert(np.full(FAST, 0.37))
+    assert model.dwa_masks(counts) == modulator.masks
 
 
 def test_weights_and_full_codes():
@@ -160,3 +185,95 @@ def test_modulator_refuses_wrong_sizes():
 def test_sine_frequency_follows_the_conversion_rate():
     assert model.sine_frequency_hz("fast") == pytest.approx(17 * 6.144e6 / (66 * 1024))
     assert model.sine_frequency_hz("precise") == pytest.approx(17 * 6.144e6 / (258 * 1024))
+
+
+def test_offset2_moves_the_code_by_its_share():
+    """A constant step o2 of x2 in every cycle adds o2 N^2 / 2 to the double sum, 3 o2 / (b1 b2 N) at the input."""
+    base = model.convert_dc(model.Parameters(), 0.2, PRECISE)[0]
+    shifted = model.convert_dc(model.Parameters(offset2_v=0.01), 0.2, PRECISE)[0]
+    reversed_ = model.convert_dc(model.Parameters(offset2_v=-0.01), 0.2, PRECISE)[0]
+    step = model.code_to_voltage(shifted, PRECISE) - model.code_to_voltage(base, PRECISE)
+    back = model.code_to_voltage(reversed_, PRECISE) - model.code_to_voltage(base, PRECISE)
+    print(f"offset2 of +-10 mV moves the result by {1e6 * step:+.1f} and {1e6 * back:+.1f} uV")
+    expected = 3 * 0.01 / (model.B1 * model.B2 * PRECISE)
+    assert step == pytest.approx(expected, rel=0.1)
+    assert back == pytest.approx(-expected, rel=0.1)
+
+
+# Noise through the loop
+
+def input_weights(cycles):
+    """Weight of the input of each integration cycle in the result, from the accumulators alone."""
+    weights = model.weights(cycles).astype(float)
+    return weights / weights.sum()
+
+
+def back_to_back(params, conversions, mode="precise", seed=model.NOISE_SEED):
+    cycles = model.CYCLES[mode]
+    modulator = model.Modulator(params, seed=seed)
+    return np.array([model.code_to_voltage(model.result(modulator.convert(np.zeros(cycles)), cycles), cycles)
+                     for _ in range(conversions)])
+
+
+def test_white_noise_gives_its_known_spread():
+    sigma = 1e-3
+    expected = sigma * np.sqrt(np.sum(input_weights(PRECISE) ** 2))
+    for scale in (1.0, 2.0):
+        volts = back_to_back(model.Parameters(int1_noise_v=scale * sigma), 600)
+        spread = np.std(volts, ddof=1)
+        print(f"white {1e3 * scale * sigma:.1f} mV per sample: spread {1e6 * spread:.1f} uV, "
+              f"expected {1e6 * scale * expected:.1f} uV")
+        assert spread == pytest.approx(scale * expected, rel=0.08)
+
+
+def flicker_spread(density_1khz, cycles=PRECISE):
+    """Conversion-to-conversion rms of a pure 1/f source, by integrating its density.
+
+    Each result weights the input of its cycles as the accumulators do, and
+    the next result takes the same weights one frame later, so the difference
+    of two results is the 1/f density through H(f) (1 - exp(-j w T_frame)).
+    """
+    frame = cycles + model.RESET_CYCLES
+    frequency = np.logspace(0, np.log10(model.CLOCK_HZ / 2), 40000)
+    times = (model.RESET_CYCLES + np.arange(cycles)) / model.CLOCK_HZ
+    response = np.abs(np.exp(-2j * np.pi * np.outer(frequency, times)) @ input_weights(cycles)) ** 2
+    difference = 2 - 2 * np.cos(2 * np.pi * frequency * frame / model.CLOCK_HZ)
+    integrand = density_1khz * 1e3 / frequency * response * difference
+    return np.sqrt(np.trapezoid(integrand, frequency))
+
+
+def test_flicker_noise_gives_its_known_conversion_to_conversion_spread():
+    density = (20e-6) ** 2
+    spectrum_hz = (1.0, model.CLOCK_HZ / 2)
+    expected = flicker_spread(density)
+    spreads = []
+    for scale in (1.0, 4.0):
+        params = model.Parameters(int1_spectrum_hz=spectrum_hz,
+                                  int1_spectrum_v2_hz=tuple(scale * density * 1e3 / f for f in spectrum_hz))
+        volts = back_to_back(params, 1000)
+        spread = np.std(np.diff(volts), ddof=1)
+        spreads.append(spread)
+        print(f"1/f of {1e6 * np.sqrt(scale * density):.0f} uV/rtHz at 1 kHz: conversion to conversion "
+              f"{1e6 * spread:.1f} uV, expected {1e6 * np.sqrt(scale) * expected:.1f} uV")
+        assert spread == pytest.approx(np.sqrt(scale) * expected, rel=0.1)
+
+    assert spreads[1] == pytest.approx(2 * spreads[0], rel=0.1)
+
+
+def test_flicker_sequence_holds_the_density_below_half_the_clock():
+    coefficient = 1e-10
+    spectrum_hz = (10.0, 1e6)
+    cycles = 1 << 16
+    rng = np.random.default_rng(3)
+    variances = [model.coloured_noise(spectrum_hz, (coefficient / 10, coefficient / 1e6), cycles, rng).var()
+                 for _ in range(8)]
+    expected = coefficient * np.log(1e6 / (model.CLOCK_HZ / cycles))
+    print(f"variance {np.mean(variances):.4g} V^2, 1/f integral {expected:.4g} V^2")
+    assert np.mean(variances) == pytest.approx(expected, rel=0.15)
+
+
+@pytest.mark.parametrize("spectrum_hz, density", [((1.0,), (1e-12,)), ((10.0, 1.0), (1e-12, 1e-11)),
+                                                  ((1.0, 10.0), (1e-12, -1e-13)), ((1.0, 10.0), (1e-12,))])
+def test_a_garbled_spectrum_is_refused(spectrum_hz, density):
+    with pytest.raises(ValueError):
+        model.spectrum_density(np.array([5.0]), spectrum_hz, density)

@@ -1,24 +1,11 @@
-"""Model bench: fits and readers on data with a known answer."""
-
-import sys
-from pathlib import Path
+"""Model fits and readers on data with a known answer."""
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-
-from nowel_tally import model  # noqa: E402
-from nowel_tally.measure import MeasureError  # noqa: E402
-from loading import load_script
-
-
-def load_bench():
-    return load_script("model_bench", ROOT / "benches" / "model.py")
-
-
-bench = load_bench()
+from nowel_tally import fit as bench
+from nowel_tally import model
+from nowel_tally.measure import MeasureError
 
 
 def first_integrator_runs(b, gain, offset, leak, sign=1.0):
@@ -218,3 +205,23 @@ def test_a_crash_is_not_run_again(tmp_path):
     with pytest.raises(MeasureError):
         bench.run_decks([(tmp_path / "a", make_deck)], env)
     assert not (tmp_path / "a" / "run.stopped0.log").exists()
+
+
+def test_a_leak_above_one_fails_either_fit():
+    with pytest.raises(MeasureError, match="leak1"):
+        bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 1.002))
+    assert bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 0.998))["leak1"] == pytest.approx(0.998)
+    rng = np.random.default_rng(7)
+    for leak, fails in ((1.004, True), (0.996, False)):
+        runs = []
+        for _ in range(3):
+            x1 = rng.uniform(-0.1, 0.1, 25)
+            x2 = [0.05]
+            for value in x1[:-1]:
+                x2.append(leak * x2[-1] + value - 1e-3)
+            runs.append((x1, np.array(x2)))
+        if fails:
+            with pytest.raises(MeasureError, match="leak2"):
+                bench.fit_second_integrator(runs)
+        else:
+            assert bench.fit_second_integrator(runs)["leak2"] == pytest.approx(leak)

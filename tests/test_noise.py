@@ -1,25 +1,15 @@
 """Noise estimates against spectra with known answers."""
 
 import math
-import sys
-from pathlib import Path
 
 import numpy as np
 import pytest
 
+from nowel_tally import model
+from nowel_tally import noise
 from nowel_tally.measure import MeasureError
-from loading import load_script
 
-ROOT = Path(__file__).resolve().parent.parent
 BOLTZMANN = 1.380649e-23
-
-
-def load():
-    sys.path.insert(0, str(ROOT / "benches"))
-    return load_script("model_noise", ROOT / "benches" / "model_noise.py")
-
-
-noise = load()
 
 
 def band():
@@ -145,8 +135,8 @@ def test_figures_refer_each_phase_by_its_own_gain(tmp_path):
     result = noise.figures(int1_dir, comparator_dir, 3.3)
     phi1 = math.pi / 2 * 1e8 * 1e-16
     phi2 = math.pi / 2 * 5e7 * 2e-16 / 0.5 ** 2
-    assert result["int1_noise_v"] == pytest.approx(math.sqrt(phi1 + phi2), rel=5e-3)
-    assert result["comparator_noise_v"] == pytest.approx(math.sqrt(math.pi / 2 * 1e8 * 1e-14) / 4, rel=5e-3)
+    assert result["int1_total_noise_v"] == pytest.approx(math.sqrt(phi1 + phi2), rel=5e-3)
+    assert result["preamplifier_noise_v"] == pytest.approx(math.sqrt(math.pi / 2 * 1e8 * 1e-14) / 4, rel=5e-3)
 
 
 def test_figures_follow_the_phase_that_changes(tmp_path):
@@ -156,9 +146,9 @@ def test_figures_follow_the_phase_that_changes(tmp_path):
     louder_phi2 = noise.figures(*write_runs(tmp_path / "phi2", phi2=(8e-16, 5e7, 0.5)), 3.3)
     phi1 = math.pi / 2 * 1e8 * 1e-16
     phi2 = math.pi / 2 * 5e7 * 2e-16 / 0.25
-    assert base["int1_noise_v"] ** 2 == pytest.approx(phi1 + phi2, rel=5e-3)
-    assert louder_phi1["int1_noise_v"] ** 2 == pytest.approx(4 * phi1 + phi2, rel=5e-3)
-    assert louder_phi2["int1_noise_v"] ** 2 == pytest.approx(phi1 + 4 * phi2, rel=5e-3)
+    assert base["int1_total_noise_v"] ** 2 == pytest.approx(phi1 + phi2, rel=5e-3)
+    assert louder_phi1["int1_total_noise_v"] ** 2 == pytest.approx(4 * phi1 + phi2, rel=5e-3)
+    assert louder_phi2["int1_total_noise_v"] ** 2 == pytest.approx(phi1 + 4 * phi2, rel=5e-3)
 
 
 @pytest.mark.parametrize("name", ["noise_int1/noise_phi1.txt", "noise_int1/noise_phi2.txt",
