@@ -31,6 +31,7 @@ SELECT_AT_NS = 20.0
 EDGE_NS = 0.2
 STEP_INPUTS = (-0.8, 0.0, 0.8)
 GUARD_S = 1e-9
+PHASE1_GUARD_S = 4e-9
 LEAK_ROUNDING = 1e-9
 # Integration settings: the first, then those a run that stops gets, none looser
 SETTINGS = [("method=gear reltol=1e-3", 1.0), ("method=trap reltol=1e-3", 1.0), ("method=gear reltol=1e-3", 0.5)]
@@ -164,6 +165,26 @@ def phase2_ends(path, cycles):
     return np.array(values).T
 
 
+def rises(time, value, level):
+    return falls(time, -value, -level)
+
+
+def phase1_ends(path, cycles):
+    """x1 and x2 at the end of phi1 of every integration cycle, a few ns before phi2 rises."""
+    time, x1, x2, _, phase = read_wrdata(path, columns=5)
+    if phase.max() < 1.0:
+        raise MeasureError(f"{path}: phi2 never rises")
+    starts = rises(time, phase, 0.5 * phase.max())
+    values = []
+    for cycle in range(RESET_CYCLES, RESET_CYCLES + cycles):
+        rise = cycle_start_ns(cycle) * 1e-9
+        near = starts[(starts > rise) & (starts < rise + PERIOD_NS * 1e-9)]
+        if near.size != 1:
+            raise MeasureError(f"{path}: {near.size} phi2 starts in the cycle from {rise:.4e} s")
+        values.append([np.interp(near[0] - PHASE1_GUARD_S, time, x) for x in (x1, x2)])
+    return np.array(values).T
+
+
 def dac_levels(masks):
     return np.array([(2 * bin(mask).count("1") - 7) / 7 for mask in masks])
 
@@ -213,24 +234,35 @@ def fit_first_integrator(runs):
 
 
 def fit_second_integrator(runs):
-    """b2 and leak of the second integrator from its steps.
+    """b2, leak and offset of the second integrator from its steps.
 
-    Each run is (x1, x2) at the same instants; the second integrator takes
-    x1 as it stood at the start of each cycle, so
-    step2 = b2 x1 + (leak2 - 1) x2 + constant.
+    Each run is (x1, x2): x1 as the second integrator samples it, at the end
+    of phi1 of each integration cycle, and x2 before the first integration
+    cycle and after each one, so
+    step2[n] = b2 x1[n] + (leak2 - 1) x2[n] + offset2.
+    x1 at the end of phi2 would not do, because the first integrator is
+    still settling then (by about 0.07 % of its step at ss_hot), and that
+    error, which follows the DAC level, was taken for a leak above 1.
     """
     rows = []
     steps = []
     for x1, x2 in runs:
-        for n in range(1, len(x1) - 1):
+        x1 = np.asarray(x1, dtype=float)
+        x2 = np.asarray(x2, dtype=float)
+        if x2.size != x1.size + 1:
+            raise MeasureError("x2 needs one value more than the sampled x1")
+
+        # skip the first cycle, which carries the release of the reset
+        for n in range(1, x1.size):
             rows.append([x1[n], x2[n], 1.0])
             steps.append(x2[n + 1] - x2[n])
     rows = np.array(rows)
     steps = np.array(steps)
     if np.linalg.matrix_rank(rows) < 3:
         raise MeasureError("the runs do not separate the second integrator's terms")
-    (gain, leak_term, constant), _, _, _ = np.linalg.lstsq(rows, steps, rcond=None)
-    error = steps - rows @ np.array([gain, leak_term, constant])
+    terms, _, _, _ = np.linalg.lstsq(rows, steps, rcond=None)
+    gain, leak_term, constant = terms
+    error = steps - rows @ terms
     return {"b2": gain, "leak2": checked_leak("leak2", 1 + leak_term), "offset2_v": constant,
             "fit2_rms_v": float(np.sqrt(np.mean(error ** 2)))}
 
@@ -344,9 +376,10 @@ def loop_filter(header, netlist, run_dir, env, jobs=2):
     retried = run_decks(decks, env, jobs)
 
     states = [phase2_ends(folder / "steps.txt", STEP_CYCLES) for _, _, folder in runs]
+    settled = [phase1_ends(folder / "steps.txt", STEP_CYCLES) for _, _, folder in runs]
     fit = fit_first_integrator([(vin, masks, x1) for (vin, masks, _), (x1, _, _) in zip(runs, states)])
     sign = fit["polarity"]
-    fit.update(fit_second_integrator([(sign * x1, sign * x2) for x1, x2, _ in states]))
+    fit.update(fit_second_integrator([(sign * sampled, sign * x2) for (sampled, _), (_, x2, _) in zip(settled, states)]))
     fit.update(fit_adder([(vin, sign * x1, sign * x2, y) for (vin, _, _), (x1, x2, y) in zip(runs, states)]))
     taps = np.mean([read_taps(folder / "taps.txt") for _, _, folder in runs], axis=0)
     fit["thresholds"] = tuple((taps - fit["adder_offset_v"]) / fit["adder_scale_v"])

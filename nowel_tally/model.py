@@ -149,46 +149,45 @@ def coloured_noise(spectrum_hz, spectrum_v2_hz, cycles, rng, clock_hz=CLOCK_HZ):
 
 
 class NoiseSource:
-    """Per-cycle noise of every term, drawn block by block from one seed.
+    """Per-cycle noise of every term from one seed.
 
     Each call to take() continues the same sequences, so back-to-back
-    conversions see noise that moves between them as it would on silicon.
+    conversions see the first integrator's flicker noise move between them
+    as it would on silicon. That term is drawn in blocks of
+    NOISE_BLOCK_CYCLES, the white terms as they are needed.
     """
 
     def __init__(self, params, seed=NOISE_SEED, comparator_sigma=0.0, adder_sigma=0.0):
         self.params = params
         self.rng = np.random.default_rng(seed)
+        self.sigmas = {"int1": params.int1_noise_v, "int2": params.int2_noise_v, "adder": adder_sigma}
         self.comparator_sigma = comparator_sigma
-        self.adder_sigma = adder_sigma
         self.coloured = len(params.int1_spectrum_hz) > 0
-        self.blocks = {}
+        self.block = None
         self.position = NOISE_BLOCK_CYCLES
 
-    def new_block(self):
-        p = self.params
-        cycles = NOISE_BLOCK_CYCLES
-        int1 = p.int1_noise_v * self.rng.standard_normal(cycles)
-        if self.coloured:
-            int1 += coloured_noise(p.int1_spectrum_hz, p.int1_spectrum_v2_hz, cycles, self.rng)
-        self.blocks = {
-            "int1": int1,
-            "int2": p.int2_noise_v * self.rng.standard_normal(cycles),
-            "adder": self.adder_sigma * self.rng.standard_normal(cycles),
-            "comparators": self.comparator_sigma * self.rng.standard_normal((cycles, UNITS)),
-        }
-        self.position = 0
-
-    def take(self, cycles):
-        """The next cycles samples of each term."""
+    def coloured_part(self, cycles):
         parts = []
         while cycles > 0:
             if self.position == NOISE_BLOCK_CYCLES:
-                self.new_block()
+                self.block = coloured_noise(self.params.int1_spectrum_hz, self.params.int1_spectrum_v2_hz,
+                                            NOISE_BLOCK_CYCLES, self.rng)
+                self.position = 0
             count = min(cycles, NOISE_BLOCK_CYCLES - self.position)
-            parts.append({name: block[self.position:self.position + count] for name, block in self.blocks.items()})
+            parts.append(self.block[self.position:self.position + count])
             self.position += count
             cycles -= count
-        return {name: np.concatenate([part[name] for part in parts]) for name in parts[0]}
+        return np.concatenate(parts)
+
+    def take(self, cycles):
+        """The next cycles samples of each term."""
+        noise = {name: sigma * self.rng.standard_normal(cycles) if sigma else np.zeros(cycles)
+                 for name, sigma in self.sigmas.items()}
+        if self.coloured:
+            noise["int1"] = noise["int1"] + self.coloured_part(cycles)
+        noise["comparators"] = (self.comparator_sigma * self.rng.standard_normal((cycles, UNITS))
+                                if self.comparator_sigma else np.zeros((cycles, UNITS)))
+        return noise
 
 
 def unit_mismatch(sigma, seed=MISMATCH_SEED):
@@ -232,6 +231,8 @@ class Modulator:
         volts_to_sum = (2 / UNITS) / p.quantizer_step_v
         self.noise = NoiseSource(p, seed, p.comparator_noise_v * volts_to_sum, p.adder_noise_v * volts_to_sum)
         self.masks = []
+        self.peak_x1 = 0.0
+        self.peak_x2 = 0.0
         self.levels = np.array([[1.0 if mask >> unit & 1 else -1.0 for unit in range(UNITS)]
                                 for mask in range(1 << UNITS)]) @ self.units / UNITS
 
@@ -271,8 +272,11 @@ class Modulator:
             self.masks.append(mask)
 
             # integrate
-            x1, x2 = (p.leak1 * x1 + p.b1 * (mean_unit * p.input_gain * u + p.offset_v - d + noise1[n]),
-                      p.leak2 * x2 + p.b2 * (x1 + noise2[n]) + p.offset2_v)
+            x1_next = p.leak1 * x1 + p.b1 * (mean_unit * p.input_gain * u + p.offset_v - d + noise1[n])
+            x2 = p.leak2 * x2 + p.b2 * (x1 + noise2[n]) + p.offset2_v
+            x1 = x1_next
+            self.peak_x1 = max(self.peak_x1, abs(x1))
+            self.peak_x2 = max(self.peak_x2, abs(x2))
             counts[n] = count
             previous = u
         return counts
@@ -284,16 +288,18 @@ def convert_dc(params, vin, cycles, dwa=True, seed=NOISE_SEED):
     return result(counts, cycles), counts
 
 
-def sine_record(params, mode, amplitude_v=0.9, periods=17, conversions=1024, dwa=True, seed=NOISE_SEED):
+def sine_record(params, mode, amplitude_v=0.9, periods=17, conversions=1024, dwa=True, seed=NOISE_SEED,
+                modulator=None):
     """Results of back-to-back conversions of a slow sine, in volts.
 
     The sine has a whole, prime number of periods in the record, so its
     spectrum needs no window. Each conversion takes its reset cycles too, in
-    which the input keeps moving.
+    which the input keeps moving. A modulator given is used as it stands, so
+    its peaks can be read afterwards.
     """
     cycles = CYCLES[mode]
     frame = cycles + RESET_CYCLES
-    modulator = Modulator(params, dwa, seed)
+    modulator = modulator or Modulator(params, dwa, seed)
     voltages = np.empty(conversions)
     for index in range(conversions):
         clock = index * frame + RESET_CYCLES + np.arange(cycles)

@@ -48,19 +48,40 @@ def test_first_integrator_fit_needs_two_inputs():
         bench.fit_first_integrator([(vin, masks, x1[:-1])])
 
 
-def test_second_integrator_fit_recovers_known_values():
-    rng = np.random.default_rng(5)
+def second_integrator_runs(b2, leak, offset, seed=5, start=0.0):
+    """Sampled x1 of 24 cycles and x2 before the first cycle and after each."""
+    rng = np.random.default_rng(seed)
     runs = []
     for _ in range(3):
-        x1 = rng.uniform(-0.1, 0.1, 25)
-        x2 = [0.0]
-        for value in x1[:-1]:
-            x2.append(0.98 * x2[-1] + 1.01 * value + 2e-4)
+        x1 = rng.uniform(-0.1, 0.1, 24)
+        x2 = [start]
+        for value in x1:
+            x2.append(leak * x2[-1] + b2 * value + offset)
         runs.append((x1, np.array(x2)))
-    fit = bench.fit_second_integrator(runs)
+    return runs
+
+
+def test_second_integrator_fit_recovers_known_values():
+    fit = bench.fit_second_integrator(second_integrator_runs(1.01, 0.98, 2e-4))
     assert fit["b2"] == pytest.approx(1.01, rel=1e-9)
     assert fit["leak2"] == pytest.approx(0.98, rel=1e-9)
     assert fit["offset2_v"] == pytest.approx(2e-4, rel=1e-6)
+    fit = bench.fit_second_integrator(second_integrator_runs(0.99, 0.999, -3e-4))
+    assert fit["b2"] == pytest.approx(0.99, rel=1e-9)
+    assert fit["offset2_v"] == pytest.approx(-3e-4, rel=1e-6)
+
+
+def test_second_integrator_fit_needs_the_sampled_x1_of_every_cycle():
+    x1, x2 = second_integrator_runs(1.0, 0.99, 0.0)[0]
+    with pytest.raises(MeasureError):
+        bench.fit_second_integrator([(x1, x2[:-1])])
+
+
+def test_second_integrator_fit_refuses_a_leak_above_one():
+    with pytest.raises(MeasureError, match="leak2"):
+        bench.fit_second_integrator(second_integrator_runs(1.0, 1.004, -1e-3, start=0.05))
+    fit = bench.fit_second_integrator(second_integrator_runs(1.0, 0.996, -1e-3, start=0.05))
+    assert fit["leak2"] == pytest.approx(0.996, rel=1e-9)
 
 
 def test_adder_fit_recovers_weights_and_refuses_an_inverted_input():
@@ -81,7 +102,7 @@ def test_adder_fit_recovers_weights_and_refuses_an_inverted_input():
 
 
 def write_steps(path, cycles, drop=None):
-    """A record with phi2 falling just after each clock rise and x1 = cycle number."""
+    """A record with phi2 falling just after each clock rise and x1 = the number of the cycle it ends."""
     rows = []
     for cycle in range(bench.RESET_CYCLES + cycles + 1):
         rise = bench.cycle_start_ns(cycle) * 1e-9
@@ -89,7 +110,8 @@ def write_steps(path, cycles, drop=None):
             level = 0.0
         else:
             level = 3.3
-        for offset, phase in ((-60e-9, 0.0), (-75e-9, 0.0), (-70e-9, level), (-3e-9, level), (1e-9, 0.0)):
+        rows.append((rise - 76e-9, cycle - 1, 1 - cycle, 0.1 * (cycle - 1), 0.0))
+        for offset, phase in ((-75e-9, 0.0), (-70e-9, level), (-3e-9, level), (1e-9, 0.0)):
             rows.append((rise + offset, cycle, -cycle, 0.1 * cycle, phase))
     rows.sort()
     path.write_text("\n".join(" ".join(f"{value:.6e}" for value in row) for row in rows) + "\n")
@@ -103,6 +125,18 @@ def test_phase2_ends_take_the_state_before_each_rise(tmp_path):
     assert np.allclose(x1, cycles)
     assert np.allclose(x2, -cycles)
     assert np.allclose(y, 0.1 * cycles)
+
+
+def test_phase1_ends_take_the_state_before_each_phi2_rise(tmp_path):
+    path = tmp_path / "steps.txt"
+    write_steps(path, 4)
+    x1, x2 = bench.phase1_ends(path, 4)
+    cycles = np.arange(bench.RESET_CYCLES, bench.RESET_CYCLES + 4)
+    assert np.allclose(x1, cycles)
+    assert np.allclose(x2, -cycles)
+    write_steps(path, 4, drop=bench.RESET_CYCLES + 2)
+    with pytest.raises(MeasureError):
+        bench.phase1_ends(path, 4)
 
 
 def test_phase2_ends_fail_on_a_missing_phase_or_file(tmp_path):
@@ -207,21 +241,7 @@ def test_a_crash_is_not_run_again(tmp_path):
     assert not (tmp_path / "a" / "run.stopped0.log").exists()
 
 
-def test_a_leak_above_one_fails_either_fit():
+def test_a_leak_above_one_fails_the_first_integrator_fit():
     with pytest.raises(MeasureError, match="leak1"):
         bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 1.002))
     assert bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 0.998))["leak1"] == pytest.approx(0.998)
-    rng = np.random.default_rng(7)
-    for leak, fails in ((1.004, True), (0.996, False)):
-        runs = []
-        for _ in range(3):
-            x1 = rng.uniform(-0.1, 0.1, 25)
-            x2 = [0.05]
-            for value in x1[:-1]:
-                x2.append(leak * x2[-1] + value - 1e-3)
-            runs.append((x1, np.array(x2)))
-        if fails:
-            with pytest.raises(MeasureError, match="leak2"):
-                bench.fit_second_integrator(runs)
-        else:
-            assert bench.fit_second_integrator(runs)["leak2"] == pytest.approx(leak)
