@@ -12,7 +12,7 @@ SHIM := /usr/local/share/ngspice/scripts/src
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 DRAWN := ota cmfb int1_switches int1_caps int1
 
-.PHONY: all setup cosim lint convert model logic cases flow datasheet crossings bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
+.PHONY: all setup cosim lint convert model input_range logic cases flow datasheet crossings bench offset mc sweep dac_hold cosim_loss layout plot test signoff clean
 
 all: cosim
 
@@ -43,6 +43,11 @@ convert: setup $(COSIM)
 # model parameters from block runs at one corner, then SNDR with and without DWA
 model: setup
 	$(PYTHON) benches/model.py --mode $(MODE) --corner $(CORNER)
+
+# input range and SNDR against level from a model run's parameters, in build/input_range
+PARAMETERS ?= build/signoff/nowel_tally/spec/model/ss_hot/parameters.json
+input_range: setup
+	$(PYTHON) scripts/input_range.py $(PARAMETERS)
 
 # self-checking logic testbench and reset test in Icarus
 logic: setup

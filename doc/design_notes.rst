@@ -486,6 +486,62 @@ Loop filter runs that stopped at ff_cold
    the extracted int1). A run that still stops is run again under a setting
    no looser, as before.
 
+Noise that the model filtered away
+   The model injected the first integrator's .noise figure as white noise on
+   each sample and dropped the spectrum below 10 kHz, so the three-stage
+   filter cut all of it by about 21 dB. Flicker noise that hardly moves within
+   a conversion passes that filter almost as it comes, because nothing in the
+   loop chops or double-samples it. The .noise band now starts at 1 kHz, and
+   the referred spectrum of both phases is split at half the clock. The part
+   above folds into every sample as white noise, and the part below becomes
+   one seeded sequence over the whole record (every cycle of every
+   conversion, reset cycles included), carried on as 1/f below 1 kHz. The
+   second integrator's and the adder's kT/C and the latch's kT/C over the
+   preamplifier gain were added as hand estimates, and each comparator now
+   draws its own noise. At ss_hot on the schematic (model bench, bias cell)
+   the precise SNDR went from 88.8 to 84.0 dB. The flicker sequence took
+   3.6 dB of that, the added terms 1.2 dB.
+
+Second integrator's leak above 1
+   The fit read leak2 as 1.00435 at tt (490f72e) and 1.00268 at ss_hot. It
+   took x1 at the end of phi2, but the second integrator samples x1 at the
+   end of phi1, and x1 still moves by about 3.5e-4 of the DAC level after phi2
+   opens (the first integrator's settling tail, ss_hot). That error follows
+   the code pattern that x2 also follows, so the fit took it for a leak. With
+   x1 read at the end of phi1 the fit residual fell from 200 to 4.7 uV rms
+   and leak2 to 1.00039. The rest is in the circuit. When phi2 opens, the
+   adder's x2 plate kicks the second integrator's output by about 3 mV,
+   while its top-plate switches are opening, and the held x2 grows by 3.9e-4
+   of itself in each cycle. The same run without the quantizer grew by
+   1.5e-6. The model bench fails on a leak above 1, so the model row at
+   ss_hot stays unmeasured until the adder releases x2 after the second
+   integrator's top plates (its SNDR moves by 0.001 dB between leak2 of
+   1.00039 and 1).
+
+DWA tests beside the loop
+   The model's DWA tests checked ``dwa_masks()``, while the loop kept a
+   pointer of its own, so a pointer kept modulo 8 in the loop still passed
+   them. The tests now hold a constant code through the loop itself and read
+   the units it selected. ``tests/faults/model_dwa_modulo8.patch`` and
+   ``tests/faults/model_dwa_code_plus_one.patch`` are applied to a copy by
+   ``tests/test_model_faults.py``, which shows that the tests fail on both.
+
+Second integrator's offset
+   offset2 was fitted and then dropped. It is now a model parameter, and a
+   constant step o2 of x2 each cycle moves a result by 3 o2 / (b1 b2 N).
+
+Ideal bias in the block runs
+   The loop-filter and .noise decks fed every ib from an ideal 5 uA source.
+   They now instantiate the bias cell, with the outputs that a deck does not
+   use on diode loads.
+
+Input range
+   The model gave 65.5 dB (precise) and 55 dB (fast) for a 0 dBFS sine and
+   the datasheet stated no range. ``nowel_tally/input_range.py`` finds the
+   largest DC input and sine amplitude for which both integrators stay
+   within their 1 V differential swing and the code stays monotonic, and
+   ``make input_range`` writes the range and the SNDR from -60 to +1 dBFS.
+
 Logic testbench and flow
 ------------------------
 

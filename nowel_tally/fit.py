@@ -1,6 +1,8 @@
 """Model parameters from open-loop block runs."""
 
+import dataclasses
 import functools
+import json
 import re
 import subprocess
 import sys
@@ -411,3 +413,37 @@ def model_error_pct(model_codes_, transistor_codes, cycles):
         raise MeasureError("the model and the transistors give different numbers of codes")
     worst = max(abs(a - b) for a, b in zip(model_codes_, transistor_codes))
     return 100 * worst / model.full_scale_code(cycles)
+
+
+def read_parameters(path):
+    """The model's Parameters at one corner, and the unit sigma, from a parameters.json."""
+    try:
+        record = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if not isinstance(record, dict) or "unit_sigma" not in record:
+        raise MeasureError(f"{path}: no unit_sigma")
+    unit_sigma = record.pop("unit_sigma")
+    names = {field.name for field in dataclasses.fields(model.Parameters)}
+    if set(record) != names:
+        odd = sorted(set(record) ^ names)
+        raise MeasureError(f"{path}: fields {', '.join(odd)} differ from the model's Parameters")
+    for name in ("thresholds", "units"):
+        if not isinstance(record[name], list) or len(record[name]) != model.UNITS:
+            raise MeasureError(f"{path}: {name} needs {model.UNITS} values")
+    spectrum_fields = ("int1_spectrum_hz", "int1_spectrum_v2_hz")
+    for name in spectrum_fields:
+        if not isinstance(record[name], list):
+            raise MeasureError(f"{path}: {name} is not a list")
+    if len(record[spectrum_fields[0]]) != len(record[spectrum_fields[1]]):
+        raise MeasureError(f"{path}: {spectrum_fields[0]} has {len(record[spectrum_fields[0]])} values, "
+                           f"{spectrum_fields[1]} {len(record[spectrum_fields[1]])}")
+    lists = ("thresholds", "units") + spectrum_fields
+    for name in lists:
+        if not all(isinstance(value, (int, float)) for value in record[name]):
+            raise MeasureError(f"{path}: {name} holds a value that is not a number")
+        record[name] = tuple(float(value) for value in record[name])
+    for name, value in record.items():
+        if name not in lists and not isinstance(value, (int, float)):
+            raise MeasureError(f"{path}: {name} is not a number")
+    return model.Parameters(**record), float(unit_sigma)

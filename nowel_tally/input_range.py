@@ -33,8 +33,9 @@ def dc_sweep(params, mode, inputs):
     return np.array(codes), np.array(peaks)
 
 
-def bounded_extent(inputs, peaks, swing_v=SWING_V):
+def bounded_extent(inputs, peaks, swing_v=None):
     """The last input of a sweep outward from 0 V before the first whose peak leaves the swing."""
+    swing_v = SWING_V if swing_v is None else swing_v
     inputs = np.asarray(inputs, dtype=float)
     peaks = np.asarray(peaks, dtype=float)
     if inputs.size < 2 or inputs.shape != peaks.shape or inputs[0] != 0:

@@ -19,7 +19,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from nowel_tally import model  # noqa: E402
+from nowel_tally import fit as model_fit  # noqa: E402
+from nowel_tally import input_range, model  # noqa: E402
+from nowel_tally.measure import MeasureError  # noqa: E402
 
 CONFIGURATIONS = (("nowel_tally", ROOT / "signoff" / "nowel_tally.toml"), ("int1", ROOT / "signoff" / "int1.toml"))
 LIMITS = ROOT / "signoff" / "nowel_tally.limits.toml"
@@ -43,7 +45,7 @@ TRIM_CONVERSIONS = 200
 SINE_AMPLITUDE_V = 0.9
 SINE_PERIODS = 17
 SINE_CONVERSIONS = 1024
-LEVELS_DBFS = tuple(range(-60, 1, 5))
+LEVELS_DBFS = input_range.LEVELS_DBFS
 LEVEL_CONVERSIONS = 512
 MODEL_FIGURES = ("sndr_precise_db", "sndr_fast_db", "sndr_precise_nodwa_db", "sndr_fast_nodwa_db",
                  "gain_error_pct", "offset_mv", "int1_noise_uv", "comparator_noise_uv", "unit_sigma_pct")
@@ -481,24 +483,9 @@ def model_figures(model_dir, corners):
 def read_parameters(path):
     """The model's Parameters at one corner, and the unit sigma, from a parameters.json."""
     try:
-        record = json.loads(Path(path).read_text())
-    except (OSError, ValueError) as error:
-        raise DatasheetError(f"{path}: {error}") from error
-    if not isinstance(record, dict) or "unit_sigma" not in record:
-        raise DatasheetError(f"{path}: no unit_sigma")
-    unit_sigma = record.pop("unit_sigma")
-    names = {field.name for field in dataclasses.fields(model.Parameters)}
-    if set(record) != names:
-        odd = sorted(set(record) ^ names)
-        raise DatasheetError(f"{path}: fields {', '.join(odd)} differ from the model's Parameters")
-    for name in ("thresholds", "units"):
-        if not isinstance(record[name], list) or len(record[name]) != model.UNITS:
-            raise DatasheetError(f"{path}: {name} needs {model.UNITS} values")
-        record[name] = tuple(float(value) for value in record[name])
-    for name, value in record.items():
-        if name not in ("thresholds", "units") and not isinstance(value, (int, float)):
-            raise DatasheetError(f"{path}: {name} is not a number")
-    return model.Parameters(**record), float(unit_sigma)
+        return model_fit.read_parameters(path)
+    except MeasureError as error:
+        raise DatasheetError(str(error)) from error
 
 
 # Recorded runs
@@ -656,12 +643,8 @@ def spectrum(params):
 
 
 def sndr_levels(params):
-    table = {}
-    for mode in ("precise", "fast"):
-        table[mode] = [model.sndr_db(model.sine_record(params, mode, (FULL_SCALE_V / 2) * 10 ** (level / 20),
-                                                       SINE_PERIODS, LEVEL_CONVERSIONS, dwa=True), SINE_PERIODS)
-                       for level in LEVELS_DBFS]
-    return table
+    return {mode: input_range.sndr_against_level(params, mode, LEVELS_DBFS, LEVEL_CONVERSIONS)
+            for mode in ("precise", "fast")}
 
 
 def zero_repeatability(params, mode, conversions):
@@ -705,10 +688,13 @@ def plot_spectrum(path, frequency, level, sndr):
     save(plt, figure, path)
 
 
-def plot_levels(path, table):
+def plot_levels(path, table, range_dbfs):
     plt, figure, axes = new_axes()
     for mode, marker in (("precise", "o"), ("fast", "s")):
         axes.plot(LEVELS_DBFS, table[mode], marker=marker, markersize=4, label=f"{mode}, DWA")
+    axes.axvline(0, color="black", linewidth=0.6)
+    axes.axvline(range_dbfs, color="tab:red", linewidth=0.8, linestyle="--",
+                 label=f"input range, {range_dbfs:+.2f} dBFS")
     axes.set_xlabel("Input level (dBFS)")
     axes.set_ylabel("SNDR (dB)")
     axes.set_title(f"SNDR against input level, model at {MODEL_CORNER}", fontsize=10)
@@ -895,11 +881,22 @@ def document(facts):
     # model
     add("Dynamic performance\n-------------------\n\n")
     add(f"The SNDR figures come from the behavioural model, which takes its parameters at each corner "
-        f"from block simulations of the same run: the loop filter's gains and leaks and the adder's "
-        f"weights from transient runs of the integrators and the quantizer, the noise of the first "
-        f"integrator and of a comparator from .noise, and the DAC unit mismatch from the kit's cap_cmim "
-        f"sigma at the drawn unit size. Each SNDR is that of a {SINE_AMPLITUDE_V} V sine with "
-        f"{SINE_PERIODS} periods in {SINE_CONVERSIONS} back-to-back conversions.\n\n")
+        f"from block simulations of the same run: the loop filter's gains, leaks and offsets and the adder's "
+        f"weights from transient runs of the integrators and the quantizer, the noise spectrum of the first "
+        f"integrator (flicker noise included, as one sequence over the record) and the noise of a comparator's "
+        f"preamplifier from .noise, kT/C estimates of the second integrator, the adder and the latch, and the "
+        f"DAC unit mismatch from the kit's cap_cmim sigma at the drawn unit size. Each SNDR is that of a "
+        f"{SINE_AMPLITUDE_V} V sine with {SINE_PERIODS} periods in {SINE_CONVERSIONS} back-to-back "
+        f"conversions.\n\n")
+    limits = facts["input_range"]
+    add(f"The input range is {limits['dc_negative_v']:+.3f} to {limits['dc_positive_v']:+.3f} V differential for "
+        f"DC inputs and {limits['sine_amplitude_v']:.3f} V of amplitude for a sine "
+        f"({20 * math.log10(limits['sine_amplitude_v'] / (FULL_SCALE_V / 2)):+.2f} dBFS), from the model with the "
+        f"{MODEL_CORNER} parameters at both speeds. Within it both integrators stay inside the "
+        f"{input_range.SWING_V:.1f} V differential swing of their OTAs. Beyond it the model's integrators leave "
+        f"that swing, so the rows of this datasheet hold only within the range. The code "
+        f"{'is monotonic and saturates' if limits['monotonic'] else 'is NOT monotonic'} for DC inputs out to "
+        f"±{input_range.DC_SPAN_V} V.\n\n")
     model_rows = []
     for corner in corners:
         figures = facts["model_figures"].get(corner)
@@ -920,8 +917,8 @@ def document(facts):
         f"Parameters from the {facts['model_run']}.\n\n")
     add(f".. figure:: sndr_level.png\n   :alt: SNDR against input level\n\n"
         f"   SNDR against input level at both speeds with DWA, model with the {MODEL_CORNER} parameters, "
-        f"{LEVEL_CONVERSIONS} conversions a point, {SINE_PERIODS} periods of the sine and noise terms from .noise "
-        "estimates. Parameters from the "
+        f"{LEVEL_CONVERSIONS} conversions a point, {SINE_PERIODS} periods of the sine and noise terms from "
+        "estimates. 0 dBFS is a 1 V amplitude, and the dashed line is the input range. Parameters from the "
         f"{facts['model_run']}.\n\n")
 
     # static accuracy
@@ -1123,6 +1120,11 @@ def main(argv=None):
         progress(f"spectrum at {MODEL_CORNER}: {sndr:.2f} dB, {time.process_time() - began:.1f} s of CPU so far")
         levels = sndr_levels(facts["params"][MODEL_CORNER])
         progress(f"SNDR at {len(LEVELS_DBFS)} levels, {time.process_time() - began:.1f} s of CPU so far")
+        try:
+            facts["input_range"] = input_range.input_range(facts["params"][MODEL_CORNER])
+        except ValueError as error:
+            raise DatasheetError(f"input range at {MODEL_CORNER}: {error}") from error
+        progress(f"input range {facts['input_range']}, {time.process_time() - began:.1f} s of CPU so far")
         trim = []
         for corner in TRIM_CORNERS:
             for mode in ("fast", "precise"):
@@ -1135,7 +1137,8 @@ def main(argv=None):
         # write the plots and the document
         args.out.mkdir(parents=True, exist_ok=True)
         plot_spectrum(args.out / "spectrum.png", frequency, level, sndr)
-        plot_levels(args.out / "sndr_level.png", levels)
+        plot_levels(args.out / "sndr_level.png", levels,
+                    20 * math.log10(facts["input_range"]["sine_amplitude_v"] / (FULL_SCALE_V / 2)))
         plot_code_error(args.out / "code_error.png", facts["sweep"]["points"], facts["sweep"]["netlist"])
         plot_offsets(args.out / "offset_histogram.png", facts["mc"]["offsets"])
         text = document(facts)
