@@ -509,14 +509,15 @@ Second integrator's leak above 1
    opens (the first integrator's settling tail, ss_hot). That error follows
    the code pattern that x2 also follows, so the fit took it for a leak. With
    x1 read at the end of phi1 the fit residual fell from 200 to 4.7 uV rms
-   and leak2 to 1.00039. The rest is in the circuit. When phi2 opens, the
-   adder's x2 plate kicks the second integrator's output by about 3 mV,
-   while its top-plate switches are opening, and the held x2 grows by 3.9e-4
-   of itself in each cycle. The same run without the quantizer grew by
-   1.5e-6. The model bench fails on a leak above 1, so the model row at
-   ss_hot stays unmeasured until the adder releases x2 after the second
-   integrator's top plates (its SNDR moves by 0.001 dB between leak2 of
-   1.00039 and 1).
+   and leak2 to 1.00039. The rest is in the circuit. At the fall of phi2
+   the second integrator's output dips by about 3 mV, and once it has
+   recovered in phi1 the held x2 stands 3.9e-4 of itself higher than at the
+   end of phi2, in every cycle. The same run without the quantizer (adder,
+   ladder and comparators) grew by 1.5e-6, so the charge comes from the
+   adder's switching. The model bench fails on a leak above 1, so the model
+   rows stay unmeasured until that kick is removed in the circuit. With the
+   check bypassed by hand, the precise SNDR moved by 0.001 dB between leak2
+   of 1.00039 and 1.
 
 DWA tests beside the loop
    The model's DWA tests checked ``dwa_masks()``, while the loop kept a
@@ -534,6 +535,16 @@ Ideal bias in the block runs
    The loop-filter and .noise decks fed every ib from an ideal 5 uA source.
    They now instantiate the bias cell, with the outputs that a deck does not
    use on diode loads.
+
+Loop filter run that stopped at tt
+   With the power-up hold in both OTAs, the loop-filter run at +0.8 V and tt
+   (schematic, bias cell) stopped under all three settings, at 0.32, 2.59
+   and 0.64 us, each with "trouble with node vrefp", the PSP NaN of
+   "Transients that stop". The run at 0 V had done the same before the bias
+   cell came in. The same deck with a 0.1 ns largest step ran through under
+   Gear and under the trapezoidal rule, in 383 s each, so a run that stops
+   under the first three settings now gets a fourth, Gear with a 0.1 ns
+   largest step.
 
 Input range
    The model gave 65.5 dB (precise) and 55 dB (fast) for a 0 dBFS sine and

@@ -36,7 +36,8 @@ GUARD_S = 1e-9
 PHASE1_GUARD_S = 4e-9
 LEAK_ROUNDING = 1e-9
 # Integration settings: the first, then those a run that stops gets, none looser
-SETTINGS = [("method=gear reltol=1e-3", 1.0), ("method=trap reltol=1e-3", 1.0), ("method=gear reltol=1e-3", 0.5)]
+SETTINGS = [("method=gear reltol=1e-3", 1.0), ("method=trap reltol=1e-3", 1.0), ("method=gear reltol=1e-3", 0.5),
+            ("method=gear reltol=1e-3", 0.1)]
 # the source resistances of the convert bench
 REFERENCE_OHMS = 10
 INPUT_OHMS = 100

@@ -78,7 +78,7 @@ after Magic's capacitance extraction, with every other block as a schematic
 with estimated wire loads.
 "Model" means the behavioural model of `nowel_tally/model.py` with the
 parameters that the model bench fitted at that corner in the same run, on the
-extracted int1; its noise terms are .noise estimates. `doc/datasheet.rst`
+extracted int1; its noise terms are estimates from .noise runs and from kT/C. `doc/datasheet.rst`
 gives every row with its margin, and its plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
