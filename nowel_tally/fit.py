@@ -382,7 +382,8 @@ def loop_filter(header, netlist, run_dir, env, jobs=2):
     settled = [phase1_ends(folder / "steps.txt", STEP_CYCLES) for _, _, folder in runs]
     fit = fit_first_integrator([(vin, masks, x1) for (vin, masks, _), (x1, _, _) in zip(runs, states)])
     sign = fit["polarity"]
-    fit.update(fit_second_integrator([(sign * sampled, sign * x2) for (sampled, _), (_, x2, _) in zip(settled, states)]))
+    fit.update(fit_second_integrator([(sign * sampled, sign * x2)
+                                      for (sampled, _), (_, x2, _) in zip(settled, states)]))
     fit.update(fit_adder([(vin, sign * x1, sign * x2, y) for (vin, _, _), (x1, x2, y) in zip(runs, states)]))
     taps = np.mean([read_taps(folder / "taps.txt") for _, _, folder in runs], axis=0)
     fit["thresholds"] = tuple((taps - fit["adder_offset_v"]) / fit["adder_scale_v"])

@@ -144,7 +144,8 @@ def coloured_noise(spectrum_hz, spectrum_v2_hz, cycles, rng, clock_hz=CLOCK_HZ):
     if cycles % 2 == 0:
         power[-1] = 0.0
     phasors = np.zeros(cycles // 2 + 1, dtype=complex)
-    phasors[1:] = (rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size)) * np.sqrt(power) * cycles / 2
+    draw = rng.standard_normal(bins.size) + 1j * rng.standard_normal(bins.size)
+    phasors[1:] = draw * np.sqrt(power) * cycles / 2
     return np.fft.irfft(phasors, n=cycles)
 
 

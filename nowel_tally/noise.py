@@ -35,7 +35,7 @@ B1 = 0.5
 GAIN_LIMITS = {"phi1": (0.9, 1.1), "phi2": (0.8 * B1, 1.2 * B1), "comparator": (1.0, 30.0)}
 TIMEOUT_S = 600
 
-INT1_CELLS = ["int1", "int2_switches", "int2_caps", "adder"]
+INT1_CELLS = ["bias", "int1", "int2_switches", "int2_caps", "adder"]
 COMPARATOR_CELLS = ["comparator"]
 
 # Operating point checks: node, expected volts, tolerance
@@ -46,6 +46,7 @@ INT1_CHECKS = {
              ("botp", VREFP, 0.05), ("botn", VREFN, 0.05)],
 }
 OUTPUT_SPLIT_V = 0.1
+PREAMP_SPLIT_V = 0.05
 
 # Hand figures for the kT/C estimates: the second integrator's sampling cap,
 # one adder sum node (Ca + 4 Ca + 2 Ca, its wiring and seven comparator
@@ -54,7 +55,6 @@ BOLTZMANN = 1.380649e-23
 CS2_F = 0.35e-12
 ADDER_NODE_F = 7 * 86e-15 + 20e-15 + 200e-15
 LATCH_NODE_F = 10e-15
-PREAMP_SPLIT_V = 0.05
 
 
 def diode_loads(nodes):
@@ -99,7 +99,7 @@ rinp vinps vinp 50
 vinns vinns 0 dc {VCM} ac 0
 rinn vinns vinn 50
 
-* Bias cell, its other outputs on diode loads like their own consumers'
+* Bias cell, the outputs this deck does not use on diode loads
 xbias vdda 0 ib ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
 {diode_loads(["ib_ota2"] + [f"ib_cmp{unit}" for unit in range(7)])}
 
@@ -246,7 +246,7 @@ def comparator_deck(header, netlist):
 vdda vdda 0 {{vdd}}
 vddd vddd 0 {{vddd}}
 
-* bias cell, its other outputs on diode loads like their own consumers'
+* bias cell, the outputs this deck does not use on diode loads
 xbias vdda 0 ib_ota ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib ib_cmp4 ib_cmp5 ib_cmp6 bias
 {diode_loads(["ib_ota", "ib_ota2"] + [f"ib_cmp{unit}" for unit in (0, 1, 2, 4, 5, 6)])}
 

@@ -222,3 +222,50 @@ def test_inner_names_need_int1():
         noise.inner_separator(".subckt int1_switches a\n.ends\n")
     with pytest.raises(MeasureError):
         noise.inner_separator(".subckt int1 a\n.ends\n")
+
+
+def test_split_keeps_the_table_below_the_corner_and_the_rest_as_variance():
+    print("one pole at 10 MHz, split at half the clock")
+    freq = band()
+    psd = one_pole(freq, 1e-16, 1e7)
+    corner = model.CLOCK_HZ / 2
+    low_hz, low_psd, white = noise.split_spectrum(freq, psd, corner)
+    assert low_hz[-1] < corner <= freq[low_hz.size]
+    assert np.array_equal(low_psd, psd[:low_hz.size])
+    expected = 1e-16 * 1e7 * (math.pi / 2 - math.atan(freq[low_hz.size] / 1e7))
+    assert white == pytest.approx(expected, rel=5e-3)
+    with pytest.raises(MeasureError):
+        noise.split_spectrum(freq, psd, freq[1])
+
+
+def test_figures_hand_the_model_a_spectrum_below_half_the_clock(tmp_path):
+    result = noise.figures(*write_runs(tmp_path), 3.3)
+    assert max(result["int1_spectrum_hz"]) < model.CLOCK_HZ / 2
+    assert len(result["int1_spectrum_hz"]) == len(result["int1_spectrum_v2_hz"])
+    low = np.trapezoid(result["int1_spectrum_v2_hz"], result["int1_spectrum_hz"])
+    assert low + result["int1_noise_v"] ** 2 == pytest.approx(result["int1_total_noise_v"] ** 2, rel=0.01)
+
+
+def test_hand_estimates_are_kt_over_c():
+    print("85 C, preamplifier gain 4")
+    kt = BOLTZMANN * (85 + 273.15)
+    terms = noise.hand_estimates(85.0, 4.0)
+    assert terms["int2_noise_v"] == pytest.approx(math.sqrt(4 * kt / 0.35e-12), rel=1e-9)
+    assert terms["adder_noise_v"] == pytest.approx(math.sqrt(4 * kt / noise.ADDER_NODE_F), rel=1e-9)
+    assert terms["latch_noise_v"] == pytest.approx(math.sqrt(2 * kt / 10e-15) / 4, rel=1e-9)
+    assert noise.hand_estimates(85.0, 2.0)["latch_noise_v"] == pytest.approx(2 * terms["latch_noise_v"])
+    cold = noise.hand_estimates(-40.0, 4.0)
+    assert cold["int2_noise_v"] < terms["int2_noise_v"]
+    for temperature, gain in ((math.nan, 4.0), (85.0, 0.0), (85.0, -3.0), (-300.0, 4.0)):
+        with pytest.raises(MeasureError):
+            noise.hand_estimates(temperature, gain)
+
+
+def test_comparator_term_adds_the_latch_to_the_preamplifier(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=3.0\n.temp 85\n")
+    terms = noise.model_terms(header, {"preamplifier_noise_v": 3e-4, "preamplifier_gain": 3.7})
+    assert terms["comparator_noise_v"] == pytest.approx(math.hypot(3e-4, terms["latch_noise_v"]))
+    header.write_text(".param vdd=3.0\n")
+    with pytest.raises(MeasureError, match="temperature"):
+        noise.model_terms(header, {"preamplifier_noise_v": 3e-4, "preamplifier_gain": 3.7})
