@@ -498,9 +498,12 @@ Noise that the model filtered away
    conversion, reset cycles included), carried on as 1/f below 1 kHz. The
    second integrator's and the adder's kT/C and the latch's kT/C over the
    preamplifier gain were added as hand estimates, and each comparator now
-   draws its own noise. At ss_hot on the schematic (model bench, bias cell)
-   the precise SNDR went from 88.8 to 84.0 dB. The flicker sequence took
-   3.6 dB of that, the added terms 1.2 dB.
+   draws its own noise. On the fits and .noise runs of the model bench at
+   ss_hot (schematic, bias cell), evaluated by hand because the bench stops
+   on leak2 (see the next entry), the precise SNDR is 84.0 dB against
+   88.8 dB with the old noise terms. The flicker sequence takes 3.6 dB of
+   that and the added terms 1.2 dB. At tt the same comparison gives 87.4
+   against 88.7 dB.
 
 Second integrator's leak above 1
    The fit read leak2 as 1.00435 at tt (490f72e) and 1.00268 at ss_hot. It
@@ -509,10 +512,10 @@ Second integrator's leak above 1
    opens (the first integrator's settling tail, ss_hot). That error follows
    the code pattern that x2 also follows, so the fit took it for a leak. With
    x1 read at the end of phi1 the fit residual fell from 200 to 4.7 uV rms
-   and leak2 to 1.00039. The rest is in the circuit. At the fall of phi2
-   the second integrator's output dips by about 3 mV, and once it has
-   recovered in phi1 the held x2 stands 3.9e-4 of itself higher than at the
-   end of phi2, in every cycle. The same run without the quantizer (adder,
+   at ss_hot (309 to 3.6 uV at tt), and leak2 to 1.00039 (1.00028 at tt).
+   The rest is in the circuit. At the fall of phi2 the second integrator's
+   output dips by about 3 mV, and once it has recovered in phi1 the held x2
+   stands 3.9e-4 of itself higher than at the end of phi2, in every cycle. The same run without the quantizer (adder,
    ladder and comparators) grew by 1.5e-6, so the charge comes from the
    adder's switching. The model bench fails on a leak above 1, so the model
    rows stay unmeasured until that kick is removed in the circuit. With the
@@ -552,6 +555,10 @@ Input range
    largest DC input and sine amplitude for which both integrators stay
    within their 1 V differential swing and the code stays monotonic, and
    ``make input_range`` writes the range and the SNDR from -60 to +1 dBFS.
+   On the ss_hot fits above (leak check bypassed by hand) the range is
+   -0.984 to +0.984 V for DC inputs and 0.985 V of sine amplitude, where x2
+   is the first to leave its swing. The code saturates out to 1.5 V either
+   way. At 0 dBFS the SNDR falls to 65.2 dB (precise) and 55.0 dB (fast).
 
 Logic testbench and flow
 ------------------------
