@@ -552,6 +552,80 @@ Loop filter runs that stopped at ff_cold
    the extracted int1). A run that still stops is run again under a setting
    no looser, as before.
 
+Noise that the model filtered away
+   The model injected the first integrator's .noise figure as white noise on
+   each sample and dropped the spectrum below 10 kHz, so the three-stage
+   filter cut all of it by about 21 dB. Flicker noise that hardly moves within
+   a conversion passes that filter almost as it comes, because nothing in the
+   loop chops or double-samples it. The .noise band now starts at 1 kHz, and
+   the referred spectrum of both phases is split at half the clock. The part
+   above folds into every sample as white noise, and the part below becomes
+   one seeded sequence over the whole record (every cycle of every
+   conversion, reset cycles included), carried on as 1/f below 1 kHz. The
+   second integrator's and the adder's kT/C and the latch's kT/C over the
+   preamplifier gain were added as hand estimates, and each comparator now
+   draws its own noise. On the fits and .noise runs of the model bench at
+   ss_hot (schematic, bias cell), evaluated by hand because the bench stops
+   on leak2 (see the next entry), the precise SNDR is 84.0 dB against
+   88.8 dB with the old noise terms. The flicker sequence takes 3.6 dB of
+   that and the added terms 1.2 dB. At tt the same comparison gives 87.4
+   against 88.7 dB.
+
+Second integrator's leak above 1
+   The fit read leak2 as 1.00435 at tt (490f72e) and 1.00268 at ss_hot. It
+   took x1 at the end of phi2, but the second integrator samples x1 at the
+   end of phi1, and x1 still moves by about 3.5e-4 of the DAC level after phi2
+   opens (the first integrator's settling tail, ss_hot). That error follows
+   the code pattern that x2 also follows, so the fit took it for a leak. With
+   x1 read at the end of phi1 the fit residual fell from 200 to 4.7 uV rms
+   at ss_hot (309 to 3.6 uV at tt), and leak2 to 1.00039 (1.00028 at tt).
+   The rest is in the circuit. At the fall of phi2 the second integrator's
+   output dips by about 3 mV, and once it has recovered in phi1 the held x2
+   stands 3.9e-4 of itself higher than at the end of phi2, in every cycle. The same run without the quantizer (adder,
+   ladder and comparators) grew by 1.5e-6, so the charge comes from the
+   adder's switching. The model bench fails on a leak above 1, so the model
+   rows stay unmeasured until that kick is removed in the circuit. With the
+   check bypassed by hand, the precise SNDR moved by 0.001 dB between leak2
+   of 1.00039 and 1.
+
+DWA tests beside the loop
+   The model's DWA tests checked ``dwa_masks()``, while the loop kept a
+   pointer of its own, so a pointer kept modulo 8 in the loop still passed
+   them. The tests now hold a constant code through the loop itself and read
+   the units it selected. ``tests/faults/model_dwa_modulo8.patch`` and
+   ``tests/faults/model_dwa_code_plus_one.patch`` are applied to a copy by
+   ``tests/test_model_faults.py``, which shows that the tests fail on both.
+
+Second integrator's offset
+   offset2 was fitted and then dropped. It is now a model parameter, and a
+   constant step o2 of x2 each cycle moves a result by 3 o2 / (b1 b2 N).
+
+Ideal bias in the block runs
+   The loop-filter and .noise decks fed every ib from an ideal 5 uA source.
+   They now instantiate the bias cell, with the outputs that a deck does not
+   use on diode loads.
+
+Loop filter run that stopped at tt
+   With the power-up hold in both OTAs, the loop-filter run at +0.8 V and tt
+   (schematic, bias cell) stopped under all three settings, at 0.32, 2.59
+   and 0.64 us, each with "trouble with node vrefp", the PSP NaN of
+   "Transients that stop". The run at 0 V had done the same before the bias
+   cell came in. The same deck with a 0.1 ns largest step ran through under
+   Gear and under the trapezoidal rule, in 383 s each, so a run that stops
+   under the first three settings now gets a fourth, Gear with a 0.1 ns
+   largest step.
+
+Input range
+   The model gave 65.5 dB (precise) and 55 dB (fast) for a 0 dBFS sine and
+   the datasheet stated no range. ``nowel_tally/input_range.py`` finds the
+   largest DC input and sine amplitude for which both integrators stay
+   within their 1 V differential swing and the code stays monotonic, and
+   ``make input_range`` writes the range and the SNDR from -60 to +1 dBFS.
+   On the ss_hot fits above (leak check bypassed by hand) the range is
+   -0.984 to +0.984 V for DC inputs and 0.985 V of sine amplitude, where x2
+   is the first to leave its swing. The code saturates out to 1.5 V either
+   way. At 0 dBFS the SNDR falls to 65.2 dB (precise) and 55.0 dB (fast).
+
 Logic testbench and flow
 ------------------------
 
