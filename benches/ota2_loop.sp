@@ -1,4 +1,5 @@
 Second OTA loop gains with the integrator's switched-capacitor load
+.include ../analog/bias.spice
 .include ../analog/ota2.spice
 .include ../analog/cmfb2.spice
 .include ../analog/int2_switches.spice
@@ -14,9 +15,17 @@ rinp vinps vinp 50
 vinns vinns 0 1.5
 rinn vinns vinn 50
 
-* Bias current with the output resistance of a mirror
-iib vdda ib dc 5u
-rib vdda ib 20meg
+* Bias cell, its other outputs on diodes like their consumers
+xbias vdda 0 ib_ota ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
+vib ib_ota2 ib dc 0
+xdota ib_ota ib_ota 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp0 ib_cmp0 ib_cmp0 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp1 ib_cmp1 ib_cmp1 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp2 ib_cmp2 ib_cmp2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp3 ib_cmp3 ib_cmp3 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp4 ib_cmp4 ib_cmp4 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp5 ib_cmp5 ib_cmp5 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp6 ib_cmp6 ib_cmp6 0 0 sg13_hv_nmos w=2u l=2u
 
 * Static phases, set per configuration below
 vp1 p1s 0 dc 0
@@ -92,11 +101,13 @@ icmn 0 x2p dc 0 ac 0
 .nodeset v(xota.nsink)=0.83 v(xota.ncasc)=1.28 v(xota.folda)=0.41 v(xota.foldb)=0.41
 .nodeset v(xota.ya)=0.77 v(xota.yb)=0.77 v(xota.xa)={vdd-0.77} v(xota.xb)={vdd-0.77}
 .nodeset v(xota.psa)={vdd-0.3} v(xota.psb)={vdd-0.3}
+* Start the bias cell's core in its working state, not in the zero-current one
+.nodeset v(xbias.nbias)=0.7 v(xbias.pbias)={vdd-1.0} v(xbias.nsource)=0.09 v(xbias.kick)=0
 
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdda inpf innf x2p x2n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
+save vdda ib i(vib) inpf innf x2p x2n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
 
 * Levels of p1, p2 and rst in phi1, phi2, reset in phi1 and reset in phi2
 compose phase1 values 1 0 1 0
@@ -108,6 +119,10 @@ set configs = ( phi1 phi2 reset_phi1 reset_phi2 )
 op
 let supply = v(vdda)
 set supply = "$&supply"
+
+* Print the bias cell's current into the OTA
+let ib_ua = i(vib)*1e6
+print ib_ua
 
 foreach n 1 2 3 4
   set config = $configs[$n]

@@ -1,4 +1,5 @@
 First OTA loop gains with the integrator's switched-capacitor load
+.include ../analog/bias.spice
 .include ../analog/ota.spice
 .include ../analog/cmfb.spice
 .include ../analog/int1_switches.spice
@@ -20,9 +21,17 @@ rinp vinps vinp 50
 vinns vinns 0 1.5
 rinn vinns vinn 50
 
-* Bias current with the output resistance of a mirror
-iib vdda ib dc 5u
-rib vdda ib 20meg
+* Bias cell, its other outputs on diodes like their consumers
+xbias vdda 0 ib_ota ib_ota2 ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6 bias
+vib ib_ota ib dc 0
+xdota2 ib_ota2 ib_ota2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp0 ib_cmp0 ib_cmp0 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp1 ib_cmp1 ib_cmp1 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp2 ib_cmp2 ib_cmp2 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp3 ib_cmp3 ib_cmp3 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp4 ib_cmp4 ib_cmp4 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp5 ib_cmp5 ib_cmp5 0 0 sg13_hv_nmos w=2u l=2u
+xdcmp6 ib_cmp6 ib_cmp6 0 0 sg13_hv_nmos w=2u l=2u
 
 * Static phases, set per configuration below
 vp1 p1s 0 dc 0
@@ -112,6 +121,8 @@ icmn 0 x1p dc 0 ac 0
 .nodeset v(xota.nsink)=0.83 v(xota.ncasc)=1.28 v(xota.folda)=0.41 v(xota.foldb)=0.41
 .nodeset v(xota.ya)=0.77 v(xota.yb)=0.77 v(xota.xa)={vdd-0.77} v(xota.xb)={vdd-0.77}
 .nodeset v(xota.psa)={vdd-0.3} v(xota.psb)={vdd-0.3}
+* Start the bias cell's core in its working state, not in the zero-current one
+.nodeset v(xbias.nbias)=0.7 v(xbias.pbias)={vdd-1.0} v(xbias.nsource)=0.09 v(xbias.kick)=0
 .nodeset v(xsw.lat0)=3 v(xsw.lat1)=3 v(xsw.lat2)=3 v(xsw.lat3)=3 v(xsw.lat4)=3 v(xsw.lat5)=3 v(xsw.lat6)=3
 .nodeset v(xsw.hold0)=3 v(xsw.hold1)=3 v(xsw.hold2)=3 v(xsw.hold3)=3 v(xsw.hold4)=3 v(xsw.hold5)=3 v(xsw.hold6)=3
 .nodeset v(xsw.hb0)=0 v(xsw.hb1)=0 v(xsw.hb2)=0 v(xsw.hb3)=0 v(xsw.hb4)=0 v(xsw.hb5)=0 v(xsw.hb6)=0
@@ -119,7 +130,7 @@ icmn 0 x1p dc 0 ac 0
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save vdda inpf innf x1p x1n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
+save vdda ib i(vib) inpf innf x1p x1n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
 
 * Levels of p1, p2 and rst in phi1, phi2, reset in phi1 and reset in phi2
 compose phase1 values 1 0 1 0
@@ -131,6 +142,10 @@ set configs = ( phi1 phi2 reset_phi1 reset_phi2 )
 op
 let supply = v(vdda)
 set supply = "$&supply"
+
+* Print the bias cell's current into the OTA
+let ib_ua = i(vib)*1e6
+print ib_ua
 
 foreach n 1 2 3 4
   set config = $configs[$n]

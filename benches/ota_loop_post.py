@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Worst differential and common-mode phase margin of the first OTA."""
+"""Differential and common-mode phase margins of the first OTA."""
 
 import os
 import sys
@@ -12,28 +12,38 @@ from nowel_tally.measure import MeasureError, lowest, phase_margin, read_wrdata,
 CONFIGS = ("phi1", "phi2", "reset_phi1", "reset_phi2")
 
 
-def worst_margin(run_dir, loop, label):
-    """Lowest phase margin of one loop over every configuration."""
-    margins = {}
+def margins(run_dir, loop, label):
+    """Phase margin of one loop in every configuration."""
+    figures = {}
     for config in CONFIGS:
         freq, real, imag = read_wrdata(run_dir / f"{loop}_{config}.txt", columns=3)
         gain = real + 1j * imag
-        margins[config] = phase_margin(freq, gain)
+        figures[config] = phase_margin(freq, gain)
         crossing = unity_frequency(freq, gain)
-        print(f"{label}: {loop} {config} {margins[config]:.1f} deg at {crossing / 1e6:.1f} MHz", file=sys.stderr)
-    return lowest(margins)[1]
+        print(f"{label}: {loop} {config} {figures[config]:.1f} deg at {crossing / 1e6:.1f} MHz", file=sys.stderr)
+    return figures
+
+
+def worst_margin(run_dir, loop, label):
+    """Lowest phase margin of one loop over every configuration."""
+    return lowest(margins(run_dir, loop, label))[1]
 
 
 def main(label="ota_loop"):
     run_dir = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        dm = worst_margin(run_dir, "dm", label)
-        cm = worst_margin(run_dir, "cm", label)
+        loops = {loop: margins(run_dir, loop, label) for loop in ("dm", "cm")}
+        worst = {loop: lowest(figures)[1] for loop, figures in loops.items()}
     except MeasureError as error:
         print(f"{label}: {error}", file=sys.stderr)
         return 1
-    print(f"dm_pm_deg = {dm:.2f}")
-    print(f"cm_pm_deg = {cm:.2f}")
+
+    # Print every configuration, then the worst that the rows read
+    for loop, figures in loops.items():
+        for config, margin in figures.items():
+            print(f"{loop}_pm_{config}_deg = {margin:.2f}")
+    for loop, margin in worst.items():
+        print(f"{loop}_pm_deg = {margin:.2f}")
     return 0
 
 

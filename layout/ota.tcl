@@ -44,6 +44,7 @@ set levels {
     {chan n2s} {row n2} {chan n2g}
     {band tapvddalow}
     {chan p1s} {row p1} {chan p1g}
+    {band tapvddamid}
     {chan p2s} {row p2} {chan p2g}
     {band tapvdda}
     {chan rs} {row res} {chan rt}
@@ -94,6 +95,7 @@ dict set rows n2 {
         {4 {xmncasa sg13_hv_nmos 2.5 0.5 ya ncasc folda} {xmncasb sg13_hv_nmos 2.5 0.5 yb ncasc foldb} split}
         {4 {xmfna sg13_hv_nmos 1.25 0.5 xa abn ya} {xmfnb sg13_hv_nmos 1.25 0.5 xb abn yb} split}
         {10 {xmoutna sg13_hv_nmos 1.5 0.6 outp ya vssa} {xmoutnb sg13_hv_nmos 1.5 0.6 outn yb vssa} split}
+        {1 {xhya sg13_hv_nmos 1 0.45 ya hold vssa} {xhyb sg13_hv_nmos 1 0.45 yb hold vssa} split}
     }
 }
 dict set rows p1 {
@@ -123,6 +125,7 @@ dict set rows p2 {
         {4 {xmpcasa sg13_hv_pmos 5 0.5 xa pcasc psa} {xmpcasb sg13_hv_pmos 5 0.5 xb pcasc psb} split}
         {4 {xmfpa sg13_hv_pmos 2.5 0.5 ya abp xa} {xmfpb sg13_hv_pmos 2.5 0.5 yb abp xb} split}
         {10 {xmoutpa sg13_hv_pmos 5 0.5 outp xa vdda} {xmoutpb sg13_hv_pmos 5 0.5 outn xb vdda} split}
+        {1 {xhxa sg13_hv_pmos 1 0.4 xa holdb vdda} {xhxb sg13_hv_pmos 1 0.4 xb holdb vdda} split}
     }
 }
 dict set rows p3 {
@@ -188,6 +191,11 @@ proc expand {row} {
     foreach side {-1 1} list [list $left $right] {
         set x [expr {$block / 2.0}]
         foreach item $list {
+
+            # Swap drain and source on the right, so that its wiring mirrors the left
+            if {$side > 0 && [lindex $item 1] ne "rppd"} {
+                set item [lreplace $item 4 6 [lindex $item 6] [lindex $item 5] [lindex $item 4]]
+            }
             lappend placed [list {*}$item $row [expr {$side * ($x + [span $item] / 2.0)}]]
             set x [expr {$x + [span $item]}]
         }
@@ -259,8 +267,9 @@ set index 0
 foreach cap $caps {
     lassign $cap name top bottom
     set cx [snap [expr {$axis + ($index - 1.5) * $capPitch}]]
-    set strapX [snap [expr {$cx - $capSize / 2.0 + 1.5}]]
-    set plateX [snap [expr {$cx + $capSize / 2.0 - 1.5}]]
+    set side [expr {$index < 2 ? 1 : -1}]
+    set strapX [snap [expr {$cx - $side * ($capSize / 2.0 - 1.5)}]]
+    set plateX [snap [expr {$cx + $side * ($capSize / 2.0 - 1.5)}]]
     lappend columns [list $top $strapX {} $capLevel capstrap]
     lappend columns [list $bottom $plateX {} $capLevel capplate]
     lappend capPlaces [list $name $cx $strapX $plateX $top $bottom]
@@ -273,7 +282,7 @@ foreach terminal $terminals {
     dict lappend presence [lindex $terminal 0] [lindex $terminal 2]
 }
 set bandNet [dict create]
-foreach {band net} {tapvssa vssa tapvddalow vdda tapvdda vdda taptail tail} {
+foreach {band net} {tapvssa vssa tapvddalow vdda tapvddamid vdda tapvdda vdda taptail tail} {
     dict lappend presence $net [dict get $levelOf $band]
     dict set bandNet [dict get $levelOf $band] $net
 }
@@ -298,8 +307,11 @@ proc conflicts {x low high} {
     return 0
 }
 
+# Nets drawn as mirror images of each other about the axis
+set mirrors {inp inn outp outn folda foldb ya yb xa xb psa psb rya ryb rxa rxb}
+
 # Pin placement along the bottom edge
-set ports {inp inn outp outn cmc vbcm ib vdda vssa}
+set ports {inp inn outp outn cmc vbcm hold holdb ib vdda vssa}
 set pins [dict create]
 
 proc pinFree {net x} {
@@ -353,11 +365,134 @@ foreach net $ports {
     if {![dict exists $pins $net]} {placeNear $net [centre $net]}
 }
 
-# Route the nets that reach several levels through their own columns
+# Route the mirrored nets through columns at mirrored places, then the rest
+foreach {netA netB} $mirrors {
+    if {![dict exists $presence $netA]} continue
+    if {[lowest $netA] == [highest $netA]} continue
+    if {[lsearch -index 0 $columns $netA] >= 0 || [lsearch -index 0 $columns $netB] >= 0} continue
+    set preferred [expr {round(([centre $netA] - $axis) / 0.6) * 0.6}]
+    set placed 0
+    for {set step 0} {$step < 600 && !$placed} {incr step} {
+        foreach sign {1 -1} {
+            set offset [expr {$preferred + $sign * $step * 0.6}]
+            if {abs($offset) < 1.5} continue
+            set xA [snap [expr {$axis + $offset}]]
+            set xB [snap [expr {$axis - $offset}]]
+            if {$xA < $originX + 1.0 || $xA > $cellWidth - $originX - 1.0} continue
+            if {[conflicts $xA [lowest $netA] [highest $netA]] || [conflicts $xB [lowest $netB] [highest $netB]]} continue
+            lappend columns [list $netA $xA [lowest $netA] [highest $netA] free]
+            lappend columns [list $netB $xB [lowest $netB] [highest $netB] free]
+            set placed 1
+            break
+        }
+    }
+    if {!$placed} {error "no mirrored columns for $netA and $netB"}
+}
 routeColumns 0.6 600 1.0
 
-# Assign channel tracks by the left-edge rule
-lassign [leftEdgeTracks $levels $terminals $columns] tracks trackCount
+# Assign the channel tracks by the left-edge rule, with mirrored spans
+# The two nets of a mirrored pair share a track, and every other net's span is
+# widened to be symmetric about the axis, so that each net of a pair has the
+# same neighbours as its partner.
+proc mirroredTracks {} {
+    global levels terminals columns mirrors axis
+    set partner [dict create]
+    foreach {netA netB} $mirrors {
+        dict set partner $netA $netB
+        dict set partner $netB $netA
+    }
+    set tracks [dict create]
+    set trackCount [dict create]
+    set index -1
+    foreach level $levels {
+        incr index
+        if {[lindex $level 0] ne "chan"} continue
+        set spans [dict create]
+        foreach terminal $terminals {
+            lassign $terminal net x terminalLevel
+            if {$terminalLevel == $index} {dict lappend spans $net $x}
+        }
+        foreach column $columns {
+            lassign $column net x low high
+            if {$low <= $index && $index <= $high && [dict exists $spans $net]} {
+                dict lappend spans $net $x
+            }
+        }
+
+        # Spans, each made the mirror image of its partner's
+        set reach [dict create]
+        dict for {net xs} $spans {
+            set left [expr {[tcl::mathfunc::min {*}$xs] - 0.15}]
+            set right [expr {[tcl::mathfunc::max {*}$xs] + 0.15}]
+            if {$right - $left < 0.6} {
+                set middle [expr {($left + $right) / 2.0}]
+                set left [expr {$middle - 0.3}]
+                set right [expr {$middle + 0.3}]
+            }
+            dict set reach $net [list $left $right]
+        }
+        set units {}
+        set done {}
+        dict for {net span} $reach {
+            if {[lsearch -exact $done $net] >= 0} continue
+            lassign $span left right
+            set other {}
+            if {[dict exists $partner $net]} {set other [dict get $partner $net]}
+            if {$other ne "" && [dict exists $reach $other]} {
+                lassign [dict get $reach $other] otherLeft otherRight
+                set left [expr {min($left, 2 * $axis - $otherRight)}]
+                set right [expr {max($right, 2 * $axis - $otherLeft)}]
+                if {$right + 0.3 <= 2 * $axis - $right} {
+                    lappend units [list $left [list $net $left $right] [list $other [expr {2 * $axis - $right}] [expr {2 * $axis - $left}]]]
+                    lappend done $net $other
+                    continue
+                }
+                if {2 * $axis - $left + 0.3 <= $left} {
+                    lappend units [list [expr {2 * $axis - $right}] [list $net $left $right] [list $other [expr {2 * $axis - $right}] [expr {2 * $axis - $left}]]]
+                    lappend done $net $other
+                    continue
+                }
+                if {[string compare $net $other] < 0} {puts "ota: $net and $other cross the axis in level $index, so they take two tracks"}
+            }
+            set left [expr {min($left, 2 * $axis - $right)}]
+            set right [expr {2 * $axis - $left}]
+            lappend units [list $left [list $net $left $right]]
+            lappend done $net
+        }
+
+        # Fill the lowest track that has room for every span of a unit
+        set used {}
+        foreach unit [lsort -real -index 0 $units] {
+            set chosen -1
+            for {set track 0} {$track < [llength $used]} {incr track} {
+                set free 1
+                foreach piece [lrange $unit 1 end] {
+                    lassign $piece net left right
+                    foreach taken [lindex $used $track] {
+                        lassign $taken takenLeft takenRight
+                        if {$left < $takenRight + 0.3 && $takenLeft < $right + 0.3} {set free 0}
+                    }
+                }
+                if {$free} {
+                    set chosen $track
+                    break
+                }
+            }
+            if {$chosen < 0} {
+                set chosen [llength $used]
+                lappend used {}
+            }
+            foreach piece [lrange $unit 1 end] {
+                lassign $piece net left right
+                lset used $chosen [concat [lindex $used $chosen] [list [list $left $right]]]
+                dict set tracks $index $net [list $chosen $left $right]
+            }
+        }
+        dict set trackCount $index [llength $used]
+    }
+    return [list $tracks $trackCount]
+}
+lassign [mirroredTracks] tracks trackCount
 
 # Stack the levels bottom to top
 set trackPitch 0.9
@@ -520,11 +655,11 @@ drawRing $cellWidth $cellHeight $ringWidth
 
 # Draw the tap bands and the n-wells
 # Every diffusion must lie within 20 um of a tap, so the vdda well has a band
-# below its first row as well as above its last. The input pair sits in its own
+# below its first row, one between its rows and one above its last. The input pair sits in its own
 # well on tail.
 set left [expr {$ringWidth + 1.2}]
 set right [expr {$cellWidth - $ringWidth - 1.2}]
-foreach {band diffusion contact} {tapvssa psd psc tapvddalow nsd nsc tapvdda nsd nsc taptail nsd nsc} {
+foreach {band diffusion contact} {tapvssa psd psc tapvddalow nsd nsc tapvddamid nsd nsc tapvdda nsd nsc taptail nsd nsc} {
     set tapBottom [dict get $levelBottom [dict get $levelOf $band]]
     rect $diffusion [expr {$left + 0.6}] $tapBottom [expr {$right - 0.6}] [expr {$tapBottom + 1.0}]
     rect $contact [expr {$left + 0.8}] [expr {$tapBottom + 0.32}] [expr {$right - 0.8}] [expr {$tapBottom + 0.68}]

@@ -70,7 +70,12 @@ def phase_margin(freq, loop_gain):
     if abs(phase[0]) > np.pi / 2:
         raise MeasureError("loop gain starts near 180 degrees: the loop is not negative feedback")
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    return 180.0 + math.degrees(crossing_phase)
+    margin = 180.0 + math.degrees(crossing_phase)
+
+    # a margin outside 0 to 180 degrees means the phase turned a full circle below unity
+    if not 0.0 <= margin <= 180.0:
+        raise MeasureError(f"phase margin {margin:.1f} deg lies outside 0 to 180 deg")
+    return margin
 
 
 def unity_frequency(freq, loop_gain):

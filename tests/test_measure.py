@@ -44,6 +44,32 @@ def test_phase_margin_rejects_bad_input():
         measure.phase_margin(FREQ[::-1], two_pole_loop(FREQ[::-1]))
 
 
+def full_turn(freq, low=10.0, high=1e4):
+    # phase that rises by 360 degrees between low and high, at unchanged magnitude
+    share = np.clip(np.log10(freq / low) / np.log10(high / low), 0.0, 1.0)
+    return np.exp(2j * np.pi * share)
+
+
+def test_phase_margin_rejects_a_full_turn_below_unity():
+    freq = np.logspace(0, 11, 3000)
+    plain = measure.phase_margin(freq, two_pole_loop(freq))
+    assert 0 < plain < 180
+    with pytest.raises(MeasureError, match="outside 0 to 180"):
+        measure.phase_margin(freq, two_pole_loop(freq) * full_turn(freq))
+    with pytest.raises(MeasureError, match="outside 0 to 180"):
+        measure.phase_margin(freq, two_pole_loop(freq) * np.conj(full_turn(freq)))
+
+
+def test_phase_margin_rejects_an_unstable_loop():
+    # two poles at 1 MHz behind a gain of 1e4 put the crossing 65 degrees past -180
+    loop = two_pole_loop(FREQ, pole2=1e6) / (1 + 1j * FREQ / 1e6)
+    with pytest.raises(MeasureError, match="outside 0 to 180"):
+        measure.phase_margin(FREQ, loop)
+
+    # the same loop at a hundredth of the gain keeps 22 degrees
+    assert measure.phase_margin(FREQ, loop / 100) == pytest.approx(22.2, abs=0.5)
+
+
 def test_settling_time_first_order():
     tau = 5e-9
     time = np.linspace(0, 200e-9, 20001)

@@ -1,6 +1,8 @@
 """Bench post scripts against records with known answers."""
 
 import math
+import os
+import subprocess
 import sys
 from pathlib import Path
 
@@ -43,6 +45,44 @@ def test_ota_loop_takes_the_lowest_margin(tmp_path, weak):
         write_loop(tmp_path / f"dm_{config}.txt", 1e4, pole2)
     expected = margin_of(1e4, 0.5e8)
     assert post.worst_margin(tmp_path, "dm", "test") == pytest.approx(expected, abs=0.3)
+
+
+def figures_of(text):
+    return {name: float(value) for name, value in (line.split(" = ") for line in text.splitlines() if " = " in line)}
+
+
+@pytest.mark.parametrize("script", ["ota_loop_post", "ota2_loop_post"])
+def test_ota_loop_prints_every_configuration(tmp_path, script):
+    # the cm loop's weakest configuration is phi1, the dm loop's is reset_phi1
+    poles = {"phi1": 2e8, "phi2": 1e8, "reset_phi1": 0.5e8, "reset_phi2": 4e8}
+    for config, pole2 in poles.items():
+        write_loop(tmp_path / f"dm_{config}.txt", 1e4, pole2)
+        write_loop(tmp_path / f"cm_{config}.txt", 1e4, 4e8 / (pole2 / 0.5e8))
+    run = subprocess.run([sys.executable, str(ROOT / "benches" / f"{script}.py")], capture_output=True,
+                         text=True, env={**os.environ, "SIGNOFF_DIR": str(tmp_path)}, check=True)
+    figures = figures_of(run.stdout)
+    for config, pole2 in poles.items():
+        assert figures[f"dm_pm_{config}_deg"] == pytest.approx(margin_of(1e4, pole2), abs=0.3)
+        assert figures[f"cm_pm_{config}_deg"] == pytest.approx(margin_of(1e4, 4e8 / (pole2 / 0.5e8)), abs=0.3)
+    assert figures["dm_pm_deg"] == pytest.approx(margin_of(1e4, 0.5e8), abs=0.3)
+    assert figures["cm_pm_deg"] == pytest.approx(margin_of(1e4, 0.5e8), abs=0.3)
+    assert figures["dm_pm_reset_phi1_deg"] < figures["dm_pm_phi2_deg"] < figures["dm_pm_phi1_deg"]
+
+
+def test_ota_loop_fails_on_a_wrapped_phase(tmp_path, monkeypatch, capsys):
+    post = load("ota_loop_post")
+    for loop in ("dm", "cm"):
+        for config in post.CONFIGS:
+            write_loop(tmp_path / f"{loop}_{config}.txt", 1e4, 1e8)
+
+    # turn the phase of one configuration a full circle below unity
+    freq, real, imag = np.loadtxt(tmp_path / "dm_phi2.txt").T
+    share = np.clip(np.log10(freq / 1e2) / 2, 0, 1)
+    gain = (real + 1j * imag) * np.exp(2j * np.pi * share)
+    write_columns(tmp_path / "dm_phi2.txt", freq, gain.real, gain.imag)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert post.main() == 1
+    assert " = " not in capsys.readouterr().out
 
 
 def test_ota_loop_rejects_garbled_and_missing(tmp_path):
