@@ -356,8 +356,11 @@ proc placePair {left right axis} {
 }
 
 # Keep the input and output pins mirrored about the axis
+# Each input's pin column runs beside the output that it drives in inverse.
+# Beside the other output its 0.5 fF closed a positive loop through the OTA's
+# gain, which turned the loop's phase a full circle below 1 kHz.
 placePin cmc $axis
-placePair inp inn $axis
+placePair inn inp $axis
 placePair outp outn $axis
 placeNear vssa [expr {$originX + 4.0}]
 placeNear vdda [expr {$cellWidth - $originX - 4.0}]
