@@ -79,12 +79,12 @@ xhyb yb hold vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1        ; same as hya
 
 * Miller compensation
 xccxa xa rxa cap_cmim w=16.3u l=16.3u                          ; 0.4 pF
-xrzxa rxa outp vssa rppd w=1u l=18u b=0                        ; 4.7 kOhm, left-half-plane zero, raised for the drawn wiring
+xrzxa rxa outp vssa rppd w=1u l=24u b=0                        ; 6.2 kOhm, 4.7 kOhm gave 53 deg in reset at ff, 85 C, VDDA 3.0 V
 xccya ya rya cap_cmim w=16.3u l=16.3u                          ; 0.4 pF
-xrzya rya outp vssa rppd w=1u l=18u b=0                        ; 4.7 kOhm, left-half-plane zero, raised for the drawn wiring
+xrzya rya outp vssa rppd w=1u l=24u b=0                        ; 6.2 kOhm, 4.7 kOhm gave 53 deg in reset at ff, 85 C, VDDA 3.0 V
 xccxb xb rxb cap_cmim w=16.3u l=16.3u                          ; 0.4 pF
-xrzxb rxb outn vssa rppd w=1u l=18u b=0                        ; 4.7 kOhm, left-half-plane zero, raised for the drawn wiring
+xrzxb rxb outn vssa rppd w=1u l=24u b=0                        ; 6.2 kOhm, 4.7 kOhm gave 53 deg in reset at ff, 85 C, VDDA 3.0 V
 xccyb yb ryb cap_cmim w=16.3u l=16.3u                          ; 0.4 pF
-xrzyb ryb outn vssa rppd w=1u l=18u b=0                        ; 4.7 kOhm, left-half-plane zero, raised for the drawn wiring
+xrzyb ryb outn vssa rppd w=1u l=24u b=0                        ; 6.2 kOhm, 4.7 kOhm gave 53 deg in reset at ff, 85 C, VDDA 3.0 V
 
 .ends ota

@@ -139,8 +139,8 @@ dict set rows res {
     dummy {}
     centre {}
     pairs {
-        {1 {xrzya rppd 1 18 outp rya {}} {xrzyb rppd 1 18 outn ryb {}}}
-        {1 {xrzxa rppd 1 18 outp rxa {}} {xrzxb rppd 1 18 outn rxb {}}}
+        {1 {xrzya rppd 1 24 outp rya {}} {xrzyb rppd 1 24 outn ryb {}}}
+        {1 {xrzxa rppd 1 24 outp rxa {}} {xrzxb rppd 1 24 outn rxb {}}}
     }
 }
 
