@@ -122,14 +122,17 @@ icmn 0 x1p dc 0 ac 0
 .nodeset v(xota.ya)=0.77 v(xota.yb)=0.77 v(xota.xa)={vdd-0.77} v(xota.xb)={vdd-0.77}
 .nodeset v(xota.psa)={vdd-0.3} v(xota.psb)={vdd-0.3}
 * Start the bias cell's core in its working state, not in the zero-current one
-.nodeset v(xbias.nbias)=0.7 v(xbias.pbias)={vdd-1.0} v(xbias.nsource)=0.09 v(xbias.kick)=0
+.nodeset v(xbias.nbias)=0.73 v(xbias.pbias)={vdd-1.2} v(xbias.nsource)=0.08 v(xbias.kick)=0.03
 .nodeset v(xsw.lat0)=3 v(xsw.lat1)=3 v(xsw.lat2)=3 v(xsw.lat3)=3 v(xsw.lat4)=3 v(xsw.lat5)=3 v(xsw.lat6)=3
 .nodeset v(xsw.hold0)=3 v(xsw.hold1)=3 v(xsw.hold2)=3 v(xsw.hold3)=3 v(xsw.hold4)=3 v(xsw.hold5)=3 v(xsw.hold6)=3
 .nodeset v(xsw.hb0)=0 v(xsw.hb1)=0 v(xsw.hb2)=0 v(xsw.hb3)=0 v(xsw.hb4)=0 v(xsw.hb5)=0 v(xsw.hb6)=0
 
 .control
 set num_threads=1
-option method=gear reltol=1e-4
+
+* Solve with KLU, because Sparse lost the operating point in reset at ff_cold
+* with the extracted OTA, through every gmin and source step
+option method=gear reltol=1e-4 klu
 save vdda ib i(vib) inpf innf x1p x1n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
 
 * Levels of p1, p2 and rst in phi1, phi2, reset in phi1 and reset in phi2
@@ -149,9 +152,24 @@ print ib_ua
 
 foreach n 1 2 3 4
   set config = $configs[$n]
-  let k = $n - 1
+
+  * Return to the operating point with every phase low
+  * Reached from the phi2 solution, the reset operating point was lost at ff_cold.
+  alter vp1 dc = 0
+  alter vp1d dc = 0
+  alter vpa dc = 0
+  alter vp1b dc = 0
+  alter vp1db dc = 0
+  alter vpab dc = 0
+  alter vp2 dc = 0
+  alter vp2d dc = 0
+  alter vp2b dc = 0
+  alter vp2db dc = 0
+  alter vrst dc = 0
+  op
 
   * Set the static phases
+  let k = $n - 1
   let high1 = $supply*phase1[k]
   let low1 = $supply - high1
   let high2 = $supply*phase2[k]

@@ -236,6 +236,15 @@ Operating point of the loop benches
    Without nodesets the operating point landed with the outputs at 0 V, and
    in reset every stepping method failed. Nodesets on the OTA's inner nodes
    fixed both.
+   With the bias cell in the bench and the redrawn OTA extracted, ota_loop
+   at ff_cold again lost the operating point in reset in phi1, which it
+   started from the phi2 solution: gmin and source stepping failed and the
+   transient operating point stopped with a timestep too small. The
+   schematic OTA converged from the same guesses, and more iterations and
+   steps did not help. ota_loop now returns to the operating point with
+   every phase low before each configuration and solves with KLU, and the
+   bias cell's core has nodesets near its ff_cold values. Each of these
+   alone still failed.
 
 Common-mode return ratio at 180 degrees
    Broken at cmc, the common-mode loop also saw the positive path through the
@@ -299,11 +308,33 @@ Drawn OTA phase margin
    case reset in phi2).
 
 Drawn OTA's loop below 10 kHz
-   The extracted loops in phi1 and phi2 rise in phase below 10 kHz, so the
-   post script reads their crossing as 441 degrees (81 + 360). It goes away
-   without the output-node wiring, which is not mirrored (outn to yb 10.6 fF
-   against outp to ya 1 fF). The worst margin, set by the reset loop, is not
-   affected. The wiring was left as it is.
+   The extracted loops in phi1 and phi2 turned a full circle in phase below
+   1 kHz, so the post script read their margins as 429 and 433 degrees
+   (ota_loop, ff_cold at 85 C and VDDA 3.0 V) and took the lowest of the four
+   configurations without noticing. The output wiring was not mirrored
+   (outn to yb 3.9 fF against outp to ya 1.0 fF), but mirroring it did not
+   remove the turn. The cause was the bottom-edge pins: each input's pin
+   column ran 2 um from the output that follows it in phase (inp to outp
+   0.68 fF, inp to outn 0.16 fF). With the OTA's low-frequency gain this
+   small positive path closes a local loop above unity, which puts
+   right-half-plane poles into the return ratio. The inputs' pins were
+   exchanged, so each now runs beside the output that it drives in inverse
+   (inp to outn 0.79 fF, inp to outp 0.05 fF), and the right half of the
+   cell is drawn as the mirror image of the left (drains and sources
+   exchanged, capacitor straps on the outer sides, mirrored columns, both
+   nets of a pair on one track). outp to ya and outn to yb are now 2.87 and
+   2.89 fF. phase_margin fails on a margin outside 0 to 180 degrees, and the
+   post script prints every configuration's margin.
+
+Drawn OTA at ff, 85 C, VDDA 3.0 V
+   The extracted OTA had 51.07 degrees in reset and phi2 at this crossing on
+   an ideal 5 uA. The bias cell gives 6.42 uA there, and with its current
+   and the mirrored wiring the margin was 52.99 degrees. Reset switches
+   across Cf1 four times wider lowered it to 50.51 degrees, because the
+   switch resistance in series with the summing-node capacitance is a zero
+   of this loop, not a pole as in the second integrator. Rz raised from
+   4.7 to 6.2 kohm gives 60.55 degrees, and the row phase_margin_ff_hot
+   keeps the case. The loop benches take ib from the bias cell.
 
 Second OTA at ff, 85 C, VDDA 3.0 V
    At this crossing the second OTA's reset loop in phi2 had 54.1 degrees,
@@ -549,6 +580,9 @@ Latch-up spacing
    Diffusions more than 20 um from a tap broke LU.a and LU.b in int1_switches
    and ota. Extra ptap and ntap bands and an n-tap ring around the PMOS row
    fixed both.
+   The mirrored tracks of the ota took more channel height and moved its
+   upper PMOS row past 20 um from a tap again (LU.a, 47 places). A third
+   n-tap band between the two PMOS rows fixed it.
 
 Bounding boxes off the origin
    Magic grows the implants 30 nm past a ring, so pins no longer touched the
