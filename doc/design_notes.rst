@@ -243,8 +243,8 @@ Operating point of the loop benches
    schematic OTA converged from the same guesses, and more iterations and
    steps did not help. ota_loop now returns to the operating point with
    every phase low before each configuration and solves with KLU, and the
-   bias cell's core has nodesets near its ff_cold values. Each of these
-   alone still failed.
+   bias cell's core has nodesets near its ff_cold values. KLU with the first
+   nodesets, and Sparse with the new ones, still failed.
 
 Common-mode return ratio at 180 degrees
    Broken at cmc, the common-mode loop also saw the positive path through the
