@@ -31,6 +31,16 @@ xrspp sump rstb outn vdda sg13_hv_pmos w=4u l=0.4u
 xrsn sumn rst outp vssa sg13_hv_nmos w=2u l=0.45u
 xrsnp sumn rstb outp vdda sg13_hv_pmos w=4u l=0.4u
 
+* limiters across Cf1
+* Past full scale both integrators rail, and the second one's summing node
+* was pushed 0.3 V below ground at ff_cold. A diode-connected pair across each
+* feedback cap conducts from about 0.8 V up, far outside the swing of a
+* conversion, so the OTA stays in its loop and the output stops near VCM +- 0.8 V.
+xlimpa sump sump outn vssa sg13_hv_nmos w=2u l=0.5u ; carries the input charge of a railed cycle
+xlimpb outn outn sump vssa sg13_hv_nmos w=2u l=0.5u
+xlimna sumn sumn outp vssa sg13_hv_nmos w=2u l=0.5u
+xlimnb outp outp sumn vssa sg13_hv_nmos w=2u l=0.5u
+
 * unit 0: select latch open in phi1
 xli0 sel0 p1 lat0 vssa sg13_hv_nmos w=0.5u l=0.45u ; minimum, loads only the level shifter
 xlip0 sel0 p1b lat0 vdda sg13_hv_pmos w=1u l=0.4u
