@@ -50,8 +50,9 @@ foreach level $levels {
 }
 
 # Device rows
-# Each entry is name w left gate right. A slice puts its p side on the left and mirrors
-# it onto the n side, with the select latch in between.
+# Each entry is name w left gate right, with an optional length that replaces the
+# row's own. A slice puts its p side on the left and mirrors it onto the n side,
+# with the select latch in between.
 proc slice {k} {
     set nmos [list \
         [list xinp$k 2 vinp p1d botp$k] \
@@ -86,16 +87,21 @@ for {set unit 0} {$unit < 7} {incr unit} {
     set pmosRow [concat $pmosRow $pmos]
 }
 
-# Shared top-plate and reset switches, mirrored about the inverter, behind a dummy
+# Shared top-plate and reset switches and the limiters, mirrored about the inverter, behind a dummy
+# The limiters have no pmos partner, so dummies hold their places in the pmos row.
 lappend nmosRow {dummyn1 2 vssa vssa vssa} \
+    {xlimpa 2 outn sump sump 0.5} {xlimpb 2 sump outn outn 0.5} \
     {xrsp 2 outn rst sump} {xtsp 8 sump p2 topp} {xtvp 2 topp p1 vcm} \
     {xinv_rst 0.5 rstb rst vssa} \
     {xtvn 2 vcm p1 topn} {xtsn 8 topn p2 sumn} {xrsn 2 sumn rst outp} \
+    {xlimnb 2 outp outp sumn 0.5} {xlimna 2 sumn sumn outp 0.5} \
     {dummyn2 2 vssa vssa vssa}
 lappend pmosRow {dummyp1 4 vdda vdda vdda} \
+    {dummyp3 4 vdda vdda vdda} {dummyp4 4 vdda vdda vdda} \
     {xrspp 4 outn rstb sump} {xtspp 16 sump p2b topp} {xtvpp 4 topp p1b vcm} \
     {xinv_rstp 1 rstb rst vdda} \
     {xtvnp 4 vcm p1b topn} {xtsnp 16 topn p2b sumn} {xrsnp 4 sumn rstb outp} \
+    {dummyp5 4 vdda vdda vdda} {dummyp6 4 vdda vdda vdda} \
     {dummyp2 4 vdda vdda vdda}
 
 set pitch 1.6
@@ -105,10 +111,11 @@ set ringWidth 0.8
 set margin 4.0
 set originX [expr {$ringWidth + $margin}]
 set devices {}
-foreach {row model l entries} [list nmos sg13_hv_nmos 0.45 $nmosRow pmos sg13_hv_pmos 0.4 $pmosRow] {
+foreach {row model rowLength entries} [list nmos sg13_hv_nmos 0.45 $nmosRow pmos sg13_hv_pmos 0.4 $pmosRow] {
     set index 0
     foreach entry $entries {
-        lassign $entry name w left gate right
+        lassign $entry name w left gate right l
+        if {$l eq ""} {set l $rowLength}
         lappend devices [list $name $model $w $l $row [expr {$originX + $index * $pitch}] $left $gate $right]
         incr index
     }
@@ -118,8 +125,10 @@ set width [expr {([llength $nmosRow] - 1) * $pitch}]
 # Leave room on the right for the mirrored pins of the shared switches
 set cellWidth [snap [expr {$width + 2 * $originX + 3.2}]]
 
-# Terminal offsets of the generated devices
-set sourceOffset [dict create sg13_hv_nmos 0.415 sg13_hv_pmos 0.39]
+# Terminal offset of a generated device from its gate centre
+proc sourceOffset {l} {
+    return [expr {$l / 2.0 + 0.19}]
+}
 
 # Collect terminals: net x level device
 set terminals {}
@@ -127,7 +136,7 @@ foreach item $devices {
     lassign $item name model w l row x left gate right
     set below [dict get $levelOf [dict get {nmos nsource pmos psource} $row]]
     set above [dict get $levelOf [dict get {nmos ngate pmos pgate} $row]]
-    set dx [dict get $sourceOffset $model]
+    set dx [sourceOffset $l]
     lappend terminals [list $left [expr {$x - $dx}] $below $name]
     lappend terminals [list $right [expr {$x + $dx}] $below $name]
     lappend terminals [list $gate $x $above $name]
