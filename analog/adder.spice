@@ -3,7 +3,7 @@
 * Junction areas are left at zero, so the PDK subcircuit computes them from w and ng.
 * The input cap on each side samples the opposite input, so the sign of the sum
 * comes out right after the bottom plate returns to vcm.
-.subckt adder vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda vssa
+.subckt adder vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b p2d p2db pa pab vdda vssa
 
 * weighted caps, 1 : 4 : 2
 xcup yp platevp cap_cmim w=7.5u l=7.5u       ; 86 fF, Ca
@@ -32,10 +32,14 @@ xmx1pn platex1p p2 x1p vssa sg13_hv_nmos w=2u l=0.45u ng=1      ; wider for the 
 xmx1pp platex1p p2b x1p vdda sg13_hv_pmos w=4u l=0.4u ng=1
 xmx1nn platex1n p2 x1n vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xmx1np platex1n p2b x1n vdda sg13_hv_pmos w=4u l=0.4u ng=1
-xmx2pn platex2p p2 x2p vssa sg13_hv_nmos w=1u l=0.45u ng=1
-xmx2pp platex2p p2b x2p vdda sg13_hv_pmos w=2u l=0.4u ng=1
-xmx2nn platex2n p2 x2n vssa sg13_hv_nmos w=1u l=0.45u ng=1
-xmx2np platex2n p2b x2n vdda sg13_hv_pmos w=2u l=0.4u ng=1
+* The x2 plates are released on the delayed phase, after the second integrator's
+* top plates. Released on p2, their channel charge, which follows x2, reached the
+* summing node while it was still joined to Cs2 and made x2 grow by 3e-4 of
+* itself each cycle (leak2 1.0003 at tt).
+xmx2pn platex2p p2d x2p vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xmx2pp platex2p p2db x2p vdda sg13_hv_pmos w=2u l=0.4u ng=1
+xmx2nn platex2n p2d x2n vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xmx2np platex2n p2db x2n vdda sg13_hv_pmos w=2u l=0.4u ng=1
 
 * integrator plates to vcm during pa
 xmx1pc platex1p pa vcm vssa sg13_hv_nmos w=1u l=0.45u ng=1

@@ -1,10 +1,10 @@
 * Quantizer
 
-.subckt quantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b pa pab strobe
+.subckt quantizer vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b p2d p2db pa pab strobe
 + ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd vssa
 
-xadder vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda vssa adder
+xadder vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b p2d p2db pa pab vdda vssa adder
 
 xladder vrefp vrefn r0p r0n r1p r1n r2p r2n r3p r3n r4p r4n r5p r5n r6p r6n vssa ladder
 

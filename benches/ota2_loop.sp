@@ -68,7 +68,7 @@ xota inpf innf otap otan cmc vbcm 0 vdda ib vdda 0 ota2
 xcmfb x2n x2p cmc vcm vbcm rst_cm p1 p1b p2 p2b vdda 0 cmfb2
 
 * Adder, loaded by the seven comparator inputs
-xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
+xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b p2d p2db pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
 

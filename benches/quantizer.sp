@@ -35,7 +35,7 @@ iib5 vbias ib5 dc 5u
 iib6 vbias ib6 dc 5u
 
 * Phases per cycle, counted from the clock rise: p2 ends 0.5 ns after it,
-* strobe is high from 2.5 to 82 ns, pa from 17.5 to 81.4 ns, p2 from 84 ns.
+* strobe is high from 2.5 to 82 ns, pa from 17.5 to 81.4 ns, p2 from 84 ns and p2d 0.6 ns later.
 * Start with pa asserted so the operating point sees no floating plate.
 * The first decision is on the reset sum and is not checked.
 vstrobe strobesrc 0 pulse(0 {vdd} {first+2.4n} 200p 200p 79.3n {period})
@@ -48,6 +48,10 @@ rpa pasrc pa 100
 rpab pabsrc pab 100
 rp2 p2src p2 100
 rp2b p2bsrc p2b 100
+vp2d p2dsrc 0 pulse(0 {vdd} {first+84.5n} 200p 200p 79.06n {period})
+vp2db p2dbsrc 0 pulse({vdd} 0 {first+84.5n} 200p 200p 79.06n {period})
+rp2d p2dsrc p2d 100
+rp2db p2dbsrc p2db 100
 
 * Case j is applied 10 ns after clock rise j and decided at clock rise j + 1.
 vinp vinpsrc 0 pwl(
@@ -103,7 +107,7 @@ cx1n x1n 0 1p
 cx2p x2p 0 0.5p
 cx2n x2n 0 0.5p
 
-xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b pa pab strobe
+xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b p2d p2db pa pab strobe
 + ib0 ib1 ib2 ib3 ib4 ib5 ib6
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd 0 quantizer
 

@@ -93,7 +93,7 @@ vx2n vcms x2ns dc 0
 rx2n x2ns x2n 50
 
 * Adder, loaded by the seven comparator inputs
-xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
+xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b p2d p2db pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
 

@@ -89,7 +89,7 @@ xint1 vinp vinn vrefp vrefn vcm sel_high sel_high sel_high sel_high sel_low sel_
 xint2 x1p x1n vcm rst cmrst cmrstb p1 p1b p1d p1db p2 p2b p2d p2db ib_ota2 x2p x2n vdda 0 int2
 
 * Adder, loaded by the seven comparator inputs
-xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b pa pab vdda 0 adder
+xadd vinp vinn x1p x1n x2p x2n yp yn vcm p2 p2b p2d p2db pa pab vdda 0 adder
 cyp yp 0 200f
 cyn yn 0 200f
 

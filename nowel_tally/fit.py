@@ -121,7 +121,7 @@ xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst cmr
 xint2 x1p x1n vcm rst cmrst cmrstb p1 p1b p1d p1db p2 p2b p2d p2db ib2 x2p x2n vdda 0 int2
 
 * quantizer: adder, ladder and the seven comparators
-xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b pa pab strobe
+xquant vinp vinn x1p x1n x2p x2n vrefp vrefn vcm p2 p2b p2d p2db pa pab strobe
 + ib_cmp0 ib_cmp1 ib_cmp2 ib_cmp3 ib_cmp4 ib_cmp5 ib_cmp6
 + therm0 therm1 therm2 therm3 therm4 therm5 therm6 vdda vddd 0 quantizer
 
