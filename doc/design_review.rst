@@ -221,3 +221,119 @@ the node traces needed to follow one conversion.
      - moderate
      - The switch was removed.
      - offset row in CI.
+
+Review of the second and third landings
+---------------------------------------
+
+The landed tree was rerun on a clean clone and read block by block, its
+conversions were repeated by hand on the schematic, and the stopped
+transients were traced into the transistor model. Finding 29 (the drawn first
+integrator's area and wiring) belongs to the drawing of the rest of the
+signal path and is not covered here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 30 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - The extracted OTA had 51.07 degrees of phase margin in reset at ff,
+       85 C, VDDA 3.0 V, against the 55 degrees of the phase-margin row, and
+       no row kept the case.
+     - serious
+     - The zero resistors were raised from 4.7 to 6.2 kohm (wider reset
+       switches lowered the margin here). The crossings were rerun on the
+       drawn cells.
+     - Row ``phase_margin_ff_hot`` (ota_loop on the extracted OTA at ff_cold
+       with 85 C and VDDA 3.0 V) and ``make crossings`` (``doc/crossings.rst``).
+   * - 22
+     - The phase-margin measurement read 441 degrees for phi1 and phi2 of
+       the extracted OTA and accepted it.
+     - moderate
+     - ``phase_margin`` refuses a margin outside 0 to 180 degrees. The cause
+       was the input pin columns, each 2 um beside the output in phase with
+       it; the pins were swapped and the output wiring mirrored.
+     - ``tests/test_measure.py``, and ota_loop, which prints the margin of
+       every configuration.
+   * - 23
+     - An input past full scale followed by one in range gave no code: the
+       transient stopped.
+     - serious
+     - Diode-connected limiters across Cf1 and Cf2 keep both OTAs in their
+       loops past full scale, and the transient runs through.
+     - Rows ``overrange_saturation``, ``overrange_recovery`` and
+       ``overrange_excursion`` (+1.3 V then 0 V at every corner), and the
+       -1.3 V runs of ``doc/recorded_runs.rst``.
+   * - 24
+     - While CM_RST was high both integrators sat at a rail and the
+       comparators decided from near balance.
+     - serious
+     - While CM_RST is high each OTA's output stage and floating class-AB
+       pair are turned off, and small switches in cmfb and cmfb2 hold the
+       outputs at VCM; the summing nodes follow through int_rst's reset
+       switches.
+     - Rows ``startup_cm`` and ``startup_excursion`` (startup bench at every
+       corner).
+   * - 25
+     - Transients stopped where one step was too long for a fast event: a
+       latch regenerating under a trapezoidal step, and the adder reset edge
+       made by a ramp inside phase_gen.
+     - moderate (tool)
+     - The convert bench places breakpoints ahead of every phase_gen edge,
+       taken from the phase_gen deck at the same corner, and every 0.1 ns
+       through 5 ns of latch regeneration. No tolerance was loosened.
+     - ``retried_transients`` of the convert bench (row ``runs_through``),
+       and the side-by-side run of ``doc/recorded_runs.rst``.
+   * - 26
+     - Every block bench fed ib from an ideal 5 uA.
+     - moderate
+     - settle, offset, ota_loop, ota2_loop, startup and the model's block
+       runs take ib from the bias cell, and print it.
+     - Those benches' ``ib_ua`` figures in every sign-off run.
+   * - 27
+     - The model dropped flicker noise and injected the rest white on each
+       sample, and left out the second integrator, the adder and the latch.
+     - moderate
+     - The first integrator's noise is one seeded sequence drawn from its
+       .noise spectrum over the whole record, and the missing sources were
+       added.
+     - Row ``sndr_precise`` at ss_hot, and ``tests/test_noise.py`` (a pure
+       1/f source of known density and a white source of known rms).
+   * - 28
+     - The DWA tests passed with the loop's pointer modulo 8, offset2 was
+       dropped, and the fitted leak2 read 1.00435.
+     - moderate
+     - The tests run through the loop's own pointer; offset2 is kept; a leak
+       above 1 fails the fit. The fit now takes x1 where the second
+       integrator samples it, and the adder's x2 plates are released after
+       the second integrator's top plates.
+     - ``tests/test_model_faults.py`` with the two pointer slips as patches,
+       ``tests/test_fit.py``, and the model bench at every corner.
+   * - 30
+     - The datasheet did not say up to which input level the rows hold.
+     - moderate
+     - The model finds the largest input that keeps both integrators within
+       their swing, and the datasheet states it with SNDR against level past
+       full scale.
+     - ``make input_range`` and ``tests/test_input_range.py``.
+   * - 31
+     - The benches imported one another (convert, model, model_noise).
+     - minor
+     - The fitting and noise code moved into ``nowel_tally/``.
+     - Every bench imports only ``nowel_tally``.
+   * - 32
+     - Forcing the outputs of an OTA in unity feedback makes it drive the
+       switches open-loop.
+     - serious
+     - The output stages are off while the outputs are held (finding 24).
+     - startup bench: VDDA and VCM currents while held.
+   * - 33
+     - Past full scale at ff_cold the second integrator's summing node is
+       pushed below ground.
+     - serious
+     - The limiters of finding 23.
+     - Row ``overrange_excursion`` at every corner.

@@ -38,7 +38,7 @@ CROSSINGS = {
 }
 
 BENCHES = ["bias_startup", "phase_gen", "level_up", "comparator", "quantizer",
-           "ota_loop", "ota2_loop", "settle"]
+           "ota_loop", "ota2_loop", "settle", "startup"]
 
 # Drawn cells, simulated as Magic extracts them
 DRAWN = ("ota", "cmfb", "int1_switches", "int1_caps", "int1")
@@ -93,6 +93,8 @@ FIGURES = [
     Figure("ota2_loop", "dm_pm_deg", low=55, source="spec"),
     Figure("ota2_loop", "cm_pm_deg", low=45, source="spec"),
     Figure("settle", "time_ns", high=60, source="spec"),
+    Figure("startup", "cm_mv", high=100),
+    Figure("startup", "excursion_v", high=0.3),
 ]
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -319,7 +321,7 @@ def table(results, crossings):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--crossing", action="append", choices=list(CROSSINGS), help="default: all four")
-    parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all eight")
+    parser.add_argument("--bench", action="append", choices=BENCHES, help="default: all nine")
     parser.add_argument("--jobs", type=int, default=2, choices=[1, 2], help="ngspice runs at a time")
     parser.add_argument("--dir", type=Path, default=OUTPUT)
     parser.add_argument("--schematic", action="store_true", help="simulate the drawn cells as schematics")
