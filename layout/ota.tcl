@@ -89,6 +89,7 @@ dict set rows n2 {
         {xmabn1 sg13_hv_nmos 1.5 0.6 abn1 abn1 vssa}
         {xmabn2 sg13_hv_nmos 1.25 0.5 abn abn abn1}
         {xmabn2 sg13_hv_nmos 1.25 0.5 abn abn abn1}
+        {xhabn sg13_hv_nmos 1 0.45 abn hold vssa}
     }
     pairs {
         {2 {xmcmdrv sg13_hv_nmos 2 1 pcm cmc vssa} {xmcmdrv sg13_hv_nmos 2 1 pcm cmc vssa} split}
@@ -120,6 +121,7 @@ dict set rows p2 {
         {xmpcdiode sg13_hv_pmos 1 1.2 pcasc pcasc vdda}
         {xmabp1 sg13_hv_pmos 5 0.5 abp1 abp1 vdda}
         {xmabp2 sg13_hv_pmos 2.5 0.5 abp abp abp1}
+        {xhabp sg13_hv_pmos 1 0.4 abp holdb vdda}
     }
     pairs {
         {4 {xmpcasa sg13_hv_pmos 5 0.5 xa pcasc psa} {xmpcasb sg13_hv_pmos 5 0.5 xb pcasc psb} split}
