@@ -177,9 +177,17 @@ bbotn botn 0 v = {unit_mean("n")}
 {latches}
 
 * Start the operating point near the working bias
+* With the limiters across Cf1, the phi1 operating point settled with both
+* outputs at 0.85 V at tt unless every OTA node had a guess.
 .nodeset v(x1p)=1.5 v(x1n)=1.5 v(xint1.sump)=1.5 v(xint1.sumn)=1.5
 .nodeset v(xint1.cmc)=0.8 v(xint1.vbcm)=0.83 v(ib)=0.92
 .nodeset v(xint1.xota{sep}tail)=2.28
+.nodeset v(xint1.xota{sep}pbias)={{vdd-0.9}} v(xint1.xota{sep}pcasc)={{vdd-1.3}} v(xint1.xota{sep}pcm)={{vdd-0.89}}
+.nodeset v(xint1.xota{sep}abp)={{vdd-1.95}} v(xint1.xota{sep}abp1)={{vdd-0.77}} v(xint1.xota{sep}abn)=1.66
+.nodeset v(xint1.xota{sep}abn1)=0.78 v(xint1.xota{sep}nsink)=0.83 v(xint1.xota{sep}ncasc)=1.28
+.nodeset v(xint1.xota{sep}folda)=0.41 v(xint1.xota{sep}foldb)=0.41 v(xint1.xota{sep}ya)=0.77 v(xint1.xota{sep}yb)=0.77
+.nodeset v(xint1.xota{sep}xa)={{vdd-0.77}} v(xint1.xota{sep}xb)={{vdd-0.77}} v(xint1.xota{sep}psa)={{vdd-0.3}}
+.nodeset v(xint1.xota{sep}psb)={{vdd-0.3}}
 
 .csparam vddctl={{vdd}}
 
