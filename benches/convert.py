@@ -80,8 +80,12 @@ RETRY_SETTINGS = [("method=gear reltol=1e-3 xtrtol=3 klu", 1.0), ("method=trap r
 # where a long trapezoidal step reversed a decision. Newton then never starts
 # from far off, which is where the PSP model ran away to NaN.
 EDGE_LEADS_NS = (0.5, 0.2)
-REGENERATION_NS = 5.0
-REGENERATION_SPACING_NS = 0.1
+REGENERATION_NS = 4.0
+# The ramp behind the adder reset crosses its inverter's threshold slowly, so
+# the inner edges start up to 3 ns before pa itself: a 2 ns step across them
+# stopped the -1.3 V overrange run at ff_cold.
+RAMP_WINDOW_NS = (4.0, 1.0)
+BREAK_SPACING_NS = 0.2
 PHASE_EDGES = ("p2_fall", "p2d_fall", "p1_rise", "p1d_rise", "strobe_rise", "pa_rise", "pa_fall", "p1_fall",
                "p1d_fall", "strobe_fall", "p2_rise", "p2d_rise")
 
@@ -144,8 +148,11 @@ def breakpoint_times(edges):
     times = set()
     for at in edges.values():
         times.update(round(at - lead, 3) for lead in EDGE_LEADS_NS)
-    steps = int(round(REGENERATION_NS / REGENERATION_SPACING_NS))
-    times.update(round(edges["strobe_rise"] + step * REGENERATION_SPACING_NS, 3) for step in range(steps + 1))
+    steps = int(round(REGENERATION_NS / BREAK_SPACING_NS))
+    times.update(round(edges["strobe_rise"] + step * BREAK_SPACING_NS, 3) for step in range(steps + 1))
+    before, after = RAMP_WINDOW_NS
+    steps = int(round((before + after) / BREAK_SPACING_NS))
+    times.update(round(edges["pa_rise"] - before + step * BREAK_SPACING_NS, 3) for step in range(steps + 1))
     return sorted(at for at in times if 0.05 < at < PERIOD_NS - 0.05)
 
 

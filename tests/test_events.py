@@ -241,8 +241,12 @@ def test_breakpoints_lead_each_edge_and_cover_the_regeneration():
         assert round(29.59 - lead, 3) in times
     strobe = 3.51
     window = [at for at in times if strobe <= at <= strobe + convert.REGENERATION_NS]
-    assert max(b - a for a, b in zip(window, window[1:])) <= convert.REGENERATION_SPACING_NS + 1e-9
+    assert max(b - a for a, b in zip(window, window[1:])) <= convert.BREAK_SPACING_NS + 1e-9
     assert window[-1] == pytest.approx(strobe + convert.REGENERATION_NS)
+    before, after = convert.RAMP_WINDOW_NS
+    ramp = [at for at in times if 29.59 - before <= at <= 29.59 + after]
+    assert ramp[0] == pytest.approx(29.59 - before) and ramp[-1] == pytest.approx(29.59 + after)
+    assert max(b - a for a, b in zip(ramp, ramp[1:])) <= convert.BREAK_SPACING_NS + 1e-9
     source = convert.breakpoint_source(times)
     assert "r=0" in source and f"{convert.PERIOD_NS:.4f}n 0)" in source
 
