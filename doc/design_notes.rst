@@ -121,6 +121,45 @@ Transients that stop
    "Integrators at a rail during the power-up tie"), so a change to the tie
    would not remove them.
 
+Steps across a fast edge
+   The NaN above is where a diverging Newton solve ends, not where it
+   starts. PSP 103 has no limiting and ngspice forces at least 100 Newton
+   passes, so a solve that starts to diverge runs to 1e3 V and more before
+   the model takes the log of a negative number, and each shorter retry
+   starts from that iterate. The solve starts to diverge where one step is
+   too long for a fast event. Two such events were found. A comparator latch
+   regenerating under a trapezoidal step of more than about twice its time
+   constant reverses its decision. The adder reset edge comes from a ramp
+   inside phase_gen, which is no breakpoint, and a 2 ns step jumped it. The
+   -1.3 V overrange run at ff_cold (first setting) stopped at 7.678 us, 16 ns
+   after a CLK rise, with the ramp at 1.5 V, ramp_b falling through 2.9 V
+   and the last two steps at the 2 ns limit.
+   The convert bench now runs the phase_gen deck at its own corner first and
+   reads the time of every phase edge after the CLK rise from it. It then
+   adds a source that loads nothing and whose corners, repeated every clock
+   period, put breakpoints 0.5 and 0.2 ns ahead of each edge, every 0.2 ns
+   from 4 ns before to 1 ns after the adder reset edge, where the ramp's
+   inner edges fall, and every 0.2 ns for 4 ns after the strobe. After each
+   breakpoint ngspice restarts with a first-order step of a tenth of the
+   spacing, so the step stays below 0.1 ns through the regeneration. No
+   tolerance is loosened, and ``--no-breakpoints`` runs the bench as it was.
+
+Overrange
+   An input of +1.3 V followed by 0 V stopped the convert transient at ff_cold
+   at 7.03 us, in the overrange conversion (breakpoints in place, schematic).
+   Both integrators had railed (x1p 3.38 V, x1n 0 V, x2 at the rails), the
+   second OTA had left its loop, and its summing node had walked to -0.30 V,
+   with the node of Cf2 0.38 V below ground. At tt the same run went
+   through, with a refresh cap of the first CMFB 0.37 V past VDDA. A pair of
+   diode-connected nmos (2/0.5 um) now sits across each of Cf1 and Cf2. It
+   conducts from about 0.8 V, while a conversion in range moves each output
+   by some 0.2 V, so both OTAs stay in their loops past full scale. The run
+   at ff_cold then went through, x1 and x2 stopped at 0.72 and 2.34 V, both
+   summing nodes stayed between 1.39 and 1.48 V, and the largest excursion
+   was the level shifter's inner node, 0.28 V below ground at a select edge
+   (it dips by the same amount in range). A reset on a stuck code was not
+   used, because the code is 7 in 13 of 14 cycles at +0.98 V.
+
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's
    outputs were still at 0 V when the first strobes came. The comparators'
@@ -610,14 +649,16 @@ Second integrator's leak above 1
    the code pattern that x2 also follows, so the fit took it for a leak. With
    x1 read at the end of phi1 the fit residual fell from 200 to 4.7 uV rms
    at ss_hot (309 to 3.6 uV at tt), and leak2 to 1.00039 (1.00028 at tt).
-   The rest is in the circuit. At the fall of phi2 the second integrator's
-   output dips by about 3 mV, and once it has recovered in phi1 the held x2
-   stands 3.9e-4 of itself higher than at the end of phi2, in every cycle. The same run without the quantizer (adder,
-   ladder and comparators) grew by 1.5e-6, so the charge comes from the
-   adder's switching. The model bench fails on a leak above 1, so the model
-   rows stay unmeasured until that kick is removed in the circuit. With the
-   check bypassed by hand, the precise SNDR moved by 0.001 dB between leak2
-   of 1.00039 and 1.
+   The rest was in the circuit. With the comparators left out and the adder
+   kept, leak2 still read 1.00034 at tt, with the adder's x2 inputs tied to
+   vcm it read 1.000012, and with twice the second OTA's current 1.00025, so
+   it was no settling error. The adder's x2 plate switches opened on p2, the
+   same edge as the second integrator's top-plate switches, and their
+   channel charge, which follows the level of x2, reached the summing node
+   while Cs2 was still on it. The x2 plate switches now open on p2d, after
+   the top plates, as bottom-plate sampling would have them. The same decks
+   then gave leak2 0.99992, and the model bench on the schematic 0.9999 at
+   tt and ss_hot. A fit above 1 still fails the bench.
 
 DWA tests beside the loop
    The model's DWA tests checked ``dwa_masks()``, while the loop kept a
@@ -632,9 +673,13 @@ Second integrator's offset
    constant step o2 of x2 each cycle moves a result by 3 o2 / (b1 b2 N).
 
 Ideal bias in the block runs
-   The loop-filter and .noise decks fed every ib from an ideal 5 uA source.
-   They now instantiate the bias cell, with the outputs that a deck does not
-   use on diode loads.
+   The loop-filter and .noise decks fed every ib from an ideal 5 uA source,
+   and so did settle, offset, ota_loop and ota2_loop. They now instantiate
+   the bias cell, with the outputs that a deck does not use on diode loads,
+   and the block benches print the current that the OTA gets (``ib_ua``).
+   The bias cell gives 3.78 uA at ss_cold against 5 uA, and settle on the
+   schematic at ss_cold read 37.6 ns with it. The noise decks' operating
+   point then needed a guess for every OTA node (see "Noise of DC paths").
 
 Loop filter run that stopped at tt
    With the power-up hold in both OTAs, the loop-filter run at +0.8 V and tt
