@@ -10,7 +10,7 @@ from pathlib import Path
 
 import numpy as np
 
-from nowel_tally import model
+from nowel_tally import model, phases
 from nowel_tally.measure import MeasureError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -64,9 +64,13 @@ def select_sources(masks, vdd_name="vdd"):
     return "\n".join(lines)
 
 
-def step_deck(header, netlist, vin, masks, setting=None):
+def step_deck(header, netlist, vin, masks, setting=None, breakpoints=None):
     """The first integrator alone, fed a DC input and a select sequence."""
     options, max_step_ns = setting or SETTINGS[0]
+    breaks = ""
+    if breakpoints:
+        breaks = ("* breakpoints at the phase edges and through the latch regeneration\n"
+                  + phases.breakpoint_source(breakpoints, FIRST_EDGE_NS) + "\n")
     cycles = RESET_CYCLES + len(masks)
     stop_ns = cycle_start_ns(cycles) + 10.0
     taps = " ".join(f"xquant.r{unit}p xquant.r{unit}n" for unit in range(7))
@@ -113,6 +117,7 @@ rcmrstb cmrstbs cmrstb 50
 * selects of each cycle
 {select_sources(masks)}
 
+{breaks}
 * first integrator
 xint1 vinp vinn vrefp vrefn vcm sel0 sel1 sel2 sel3 sel4 sel5 sel6 rst cmrst cmrstb
 + p1 p1b p1d p1db p2 p2b p2d p2db ib x1p x1n vdda 0 int1
@@ -369,11 +374,13 @@ def loop_filter(header, netlist, run_dir, env, jobs=2):
     """Fit both integrators and the adder from open-loop runs under the ideal loop's selects."""
     runs = []
     decks = []
+    breakpoints = phases.breakpoint_times(phases.phase_edges(header, netlist, run_dir, env))
     for index, vin in enumerate(STEP_INPUTS):
         _, counts = model.convert_dc(model.Parameters(), vin, STEP_CYCLES)
         masks = model.dwa_masks(counts)
         folder = run_dir / f"loop_{index}"
-        decks.append((folder, functools.partial(step_deck, header, netlist, vin, masks)))
+        decks.append((folder, functools.partial(step_deck, header, netlist, vin, masks,
+                                                breakpoints=breakpoints)))
         runs.append((vin, masks, folder))
     print(f"model: loop filter, {len(decks)} runs of {STEP_CYCLES} cycles", file=sys.stderr)
     retried = run_decks(decks, env, jobs)

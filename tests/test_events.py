@@ -4,6 +4,7 @@ from pathlib import Path
 
 import pytest
 
+from nowel_tally import phases
 from nowel_tally.events import bus_value, read_eprint
 from nowel_tally.measure import MeasureError
 from loading import load_script
@@ -247,7 +248,7 @@ def test_breakpoints_lead_each_edge_and_cover_the_regeneration():
     ramp = [at for at in times if 29.59 - before <= at <= 29.59 + after]
     assert ramp[0] == pytest.approx(29.59 - before) and ramp[-1] == pytest.approx(29.59 + after)
     assert max(b - a for a, b in zip(ramp, ramp[1:])) <= convert.BREAK_SPACING_NS + 1e-9
-    source = convert.breakpoint_source(times)
+    source = phases.breakpoint_source(times, 500.0)
     assert "r=0" in source and f"{convert.PERIOD_NS:.4f}n 0)" in source
 
 

@@ -59,13 +59,19 @@ N integration cycles.
 | BUSY | out | VDDD | high from the first reset cycle until the rise that loads DATA |
 
 Hold RST_N low while VDDA and VDDD ramp, and start CLK once they are in range.
-While the logic is in reset, CM_RST turns both OTAs' output stages off, holds
-the integrator outputs at VCM through small switches in the CMFBs and ties the
-common-mode control to its replica level, so that the capacitors of the
-common-mode loops start charged. The integrators' own reset holds the summing
-nodes at the outputs. The output stages are not yet fully off while held, so
-the outputs still reach VDDA (design notes, "Output stage held against the
-class-AB bias").
+While the logic is in reset, CM_RST turns both OTAs' output stages and
+floating class-AB pairs off, holds the integrator outputs at VCM through small
+switches in the CMFBs and ties the common-mode control to its replica level,
+so that the capacitors of the common-mode loops start charged. The
+integrators' own reset holds the summing nodes at the outputs. While held, the
+core draws about 0.5 mA from VDDA and a fraction of a microampere from VCM,
+and at the first integration cycle each output common mode is within 60 mV of
+VCM (startup bench, schematic).
+
+An input past full scale saturates the result. A diode-connected pair across
+each integrator's feedback capacitor conducts from about 0.8 V, far outside
+the swing of a conversion in range, so both OTAs stay in their loops, and the
+next conversion starts clean from its two reset cycles.
 A single START pulse gives one result: DATA loads with VALID two rises after
 the last integration cycle, and BUSY falls at that rise.
 
