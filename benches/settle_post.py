@@ -9,22 +9,11 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from nowel_tally.measure import MeasureError, read_wrdata, settling_time
+from nowel_tally.measure import MeasureError, crossings, read_wrdata, settling_time
 
 # 0.02 % of the 0.5 V differential step of code 7
 BAND_V = 100e-6
 GUARD_S = 0.5e-9
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times where value crosses level in one direction."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def last_phi2(time, phase):

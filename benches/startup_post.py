@@ -9,23 +9,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 import numpy as np
 
-from nowel_tally.measure import MeasureError
+from nowel_tally.measure import MeasureError, crossings
 from nowel_tally.rails import device_voltage, excursion, node_voltages, read_devices, read_raw, vector
 
 # strobe and int_rst leave the same clock rise a few nanoseconds apart
 STROBE_MATCH_S = 10e-9
 HELD_CYCLES = 4
-
-
-def crossings(time, value, level, rising):
-    """Interpolated times where value crosses level in one direction."""
-    above = value >= level
-    if rising:
-        index = np.nonzero(~above[:-1] & above[1:])[0]
-    else:
-        index = np.nonzero(above[:-1] & ~above[1:])[0]
-    fraction = (level - value[index]) / (value[index + 1] - value[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
 
 
 def first_i0_strobe(time, strobe, int_rst, level):

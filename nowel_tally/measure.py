@@ -124,6 +124,17 @@ def settling_time(time, value, start, band, final=None):
     return times[last] + fraction * (times[last + 1] - times[last]) - start
 
 
+def crossings(time, value, level, rising):
+    """Interpolated times where value crosses level in one direction."""
+    above = value >= level
+    if rising:
+        index = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        index = np.nonzero(above[:-1] & ~above[1:])[0]
+    fraction = (level - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
 def lowest(figures):
     """The lowest of named figures, as (name, value); all must be finite."""
     figures = dict(figures)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from nowel_tally import measure
-from nowel_tally.measure import MeasureError
+from nowel_tally.measure import MeasureError, crossings
 
 
 def two_pole_loop(freq, dc_gain=1e4, pole1=1e4, pole2=1e8):
@@ -174,3 +174,11 @@ def test_read_wrdata(tmp_path):
         measure.read_wrdata(tmp_path / "missing.txt")
     with pytest.raises(MeasureError):
         measure.read_wrdata(good, columns=3)
+
+
+def test_crossings_interpolate_each_direction():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    value = np.array([0.0, 2.0, 0.0, 2.0, 0.0])
+    assert list(crossings(time, value, 1.0, rising=True)) == pytest.approx([0.5, 2.5])
+    assert list(crossings(time, value, 1.0, rising=False)) == pytest.approx([1.5, 3.5])
+    assert crossings(time, value, 3.0, rising=True).size == 0
