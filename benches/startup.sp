@@ -16,31 +16,34 @@ Integrators from zero supplies to the first integration cycle
 * the kit cell library is found on the sourcepath of the kit .spiceinit
 .include sg13g2_stdcell.spice
 
-* Converter schedule, edge n at 500 ns + n periods
+* Converter schedule, edge n at 1.4 us + n periods
 * CM_RST falls at edge 5, two rises after RST_N's release at edge 3.5, and
 * int_rst falls at edge 10, the rise that starts I0. Both lag their edge by
 * the logic's 0.1 ns.
-.param tclk=162.7604n first=500n
+.param tclk=162.7604n first=1400n
 .param cmrst_fall={first + 5*tclk + 0.1n}
 .param intrst_fall={first + 10*tclk + 0.1n}
 
-* Supplies and references, ramped from zero over 100 ns
+* Supplies and references, ramped from zero over 1 us
+* Over the converter bench's 100 ns, the bias core's start pulled the
+* comparators' bias outputs 0.3 V below ground through the output mirrors'
+* gate overlap at ff_cold. The bias row's own ramp is 10 us.
 * Nodes named *_src are the bench's own sources, outside the rails' check.
-vvdda vdda_src 0 pwl(0 0 100n {vdd})
+vvdda vdda_src 0 pwl(0 0 1000n {vdd})
 rvdda vdda_src vdda 1
-vvddd vddd_src 0 pwl(0 0 100n {vddd})
+vvddd vddd_src 0 pwl(0 0 1000n {vddd})
 rvddd vddd_src vddd 1
-vvrefp vrefp_src 0 pwl(0 0 100n 2.0)
+vvrefp vrefp_src 0 pwl(0 0 1000n 2.0)
 rrefp vrefp_src vrefp 10
-vvrefn vrefn_src 0 pwl(0 0 100n 1.0)
+vvrefn vrefn_src 0 pwl(0 0 1000n 1.0)
 rrefn vrefn_src vrefn 10
-vvcm vcm_src 0 pwl(0 0 100n 1.5)
+vvcm vcm_src 0 pwl(0 0 1000n 1.5)
 rvcm vcm_src vcm 10
 
 * Input at zero, through its source resistance
-vinp vinp_src 0 pwl(0 0 100n 1.5)
+vinp vinp_src 0 pwl(0 0 1000n 1.5)
 rinp vinp_src vinp 100
-vinn vinn_src 0 pwl(0 0 100n 1.5)
+vinn vinn_src 0 pwl(0 0 1000n 1.5)
 rinn vinn_src vinn 100
 
 * Clock, 6.144 MHz from 50 ohm with 0.2 ns edges
@@ -48,9 +51,9 @@ vclk clk_src 0 pulse(0 {vddd} {first} 0.2n 0.2n {tclk/2 - 0.2n} {tclk})
 rclk clk_src clk 50
 
 * Logic outputs in reset, each from a small gate through a buffer
-vcmrst cmrst_drive_src 0 pwl(0 0 100n {vddd} {cmrst_fall} {vddd} {cmrst_fall + 0.2n} 0)
+vcmrst cmrst_drive_src 0 pwl(0 0 1000n {vddd} {cmrst_fall} {vddd} {cmrst_fall + 0.2n} 0)
 rcmrst cmrst_drive_src cmrst_a 1k
-vintrst rst_drive_src 0 pwl(0 0 100n {vddd} {intrst_fall} {vddd} {intrst_fall + 0.2n} 0)
+vintrst rst_drive_src 0 pwl(0 0 1000n {vddd} {intrst_fall} {vddd} {intrst_fall + 0.2n} 0)
 rintrst rst_drive_src rst_a 1k
 xbufcmrst cmrst_in cmrst_a vddd 0 sg13g2_buf_1
 xbufrst rst_in rst_a vddd 0 sg13g2_buf_1
@@ -104,7 +107,7 @@ option method=trap reltol=1e-3 klu
 listing e > startup_devices.txt
 
 * Run past the first I0 strobe, every node saved
-tran 0.5n 2200n 0 2n uic
+tran 0.5n 3100n 0 2n uic
 echo "startup: transient done"
 write startup.raw
 echo "startup: waveforms written"

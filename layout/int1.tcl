@@ -205,8 +205,10 @@ foreach net [lsort -dictionary [dict keys $netPins botp*]] {
 lappend pairs {vrefp vrefn} {topp topn} {sump sumn}
 
 # Put the remaining nets below the pairs when they only serve the bottom row, else
-# above them, with the bias nets last next to vssa.
-set bias {ib cmc vbcm}
+# above them, with the bias nets last next to vssa. ib once lay beside p2b and took
+# 27 fF from it, a kick on the OTA's bias at every phi2 edge, so the decoupled vbcm
+# now faces the phase tracks, across a wider gap, and ib sits next to vssa.
+set bias {vbcm cmc ib}
 set placed [list vdda vcm vssa {*}$bias {*}[concat {*}$pairs]]
 set below {}
 set above {}
@@ -240,7 +242,7 @@ proc widthOf {net} {
 # Space the top plate and summing tracks further from their neighbours
 # At the normal pitch the summing track picked up 20 fF from vcm alone over its length.
 set quietGap 1.5
-set sensitive {topp topn sump sumn}
+set sensitive {topp topn sump sumn vbcm}
 proc gapOf {net} {
     global sensitive quietGap trackPitch trackWidth
     return [expr {[lsearch -exact $sensitive $net] >= 0 ? $quietGap : $trackPitch - $trackWidth}]

@@ -16,17 +16,15 @@ from nowel_tally.measure import MeasureError, read_wrdata
 ROOT = Path(__file__).resolve().parent.parent
 
 PERIOD_NS = 1e3 / 6.144
-# The supplies ramp in 100 ns, the power-up tie is released at 140 ns and CLK
-# starts at 150 ns. With the tie held while CLK ran, as in the converter's own
-# power-up (the convert bench's), both integrators sat at ground at ff_cold,
-# the comparators' kickback pushed the adder plates below ground, and these
-# runs stopped with a timestep too small. The first integrator still falls to
-# ground in the reset cycles, but it is back at the common mode in the last
-# one, before rst is released (design notes, "Loop filter runs that stopped
-# at ff_cold").
+# The supplies ramp in 100 ns, CLK starts at 150 ns and the power-up hold is
+# released two clock rises later, as the converter's logic does. Released
+# before the first clock edge, the phases started on the integrators' release
+# transient, the adder plates went 0.5 V below ground at the first edge and
+# the run at ff_cold stopped there (design notes, "Loop filter runs that
+# stopped at ff_cold").
 RAMP_NS = 100.0
-TIE_RELEASE_NS = 140.0
 FIRST_EDGE_NS = 150.0
+TIE_RELEASE_NS = FIRST_EDGE_NS + 2 * PERIOD_NS + 1.0
 RESET_CYCLES = 5
 STEP_CYCLES = 16
 SELECT_AT_NS = 20.0
