@@ -74,11 +74,13 @@ xm39 ramp_done ramp_b vdda vdda sg13_hv_pmos w=1u l=0.4u
 
 * Gate the adder reset, pab = NAND(clk_hv, ramp_done)
 * pab is the NAND output itself, one stage ahead of pa.
-* ramp_done, the input that arrives last, is on top. Below the clock device, the
-* stack node was left floating when ramp_done fell in phi2 and was pulled 0.25 V
-* below ground through the gate overlap at ff_cold.
-xm40 pab ramp_done stack_a vssa sg13_hv_nmos w=1u l=0.45u     ; series pair
-xm41 stack_a clk_hv vssa vssa sg13_hv_nmos w=1u l=0.45u
+xm40 pab clk_hv stack_a vssa sg13_hv_nmos w=1u l=0.45u        ; series pair
+xm41 stack_a ramp_done vssa vssa sg13_hv_nmos w=1u l=0.45u
+* The stack node floated whenever the clock was low. ramp_done falling then pulled it
+* 0.25 V below ground at ff_cold, and with ramp_done on top it was left 0.8 V above
+* VDDA during the supply ramp at ss, -40 C, 3.6 V. It is held at ground while the
+* clock is low, when the device above it is off.
+xm46 stack_a clk_b vssa vssa sg13_hv_nmos w=0.5u l=0.45u     ; minimum, its only load is the stack node
 xm42 pab clk_hv vdda vdda sg13_hv_pmos w=2u l=0.4u            ; drives the pab switches and the pa driver
 xm43 pab ramp_done vdda vdda sg13_hv_pmos w=2u l=0.4u
 xm44 pa pab vssa vssa sg13_hv_nmos w=1.5u l=0.45u             ; fast fall, ahead of p1

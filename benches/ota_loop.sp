@@ -122,7 +122,7 @@ icmn 0 x1p dc 0 ac 0
 .nodeset v(xota.ya)=0.77 v(xota.yb)=0.77 v(xota.xa)={vdd-0.77} v(xota.xb)={vdd-0.77}
 .nodeset v(xota.psa)={vdd-0.3} v(xota.psb)={vdd-0.3}
 * Start the bias cell's core in its working state, not in the zero-current one
-.nodeset v(xbias.nbias)=0.73 v(xbias.pbias)={vdd-1.2} v(xbias.nsource)=0.08 v(xbias.kick)=0.03
+.nodeset v(xbias.nbias)=0.73 v(xbias.pbias)={vdd-1.2} v(xbias.nsource)=0.08 v(xbias.kick)=0.03 v(xbias.kick_top)={vdd-0.64}
 .nodeset v(xsw.lat0)=3 v(xsw.lat1)=3 v(xsw.lat2)=3 v(xsw.lat3)=3 v(xsw.lat4)=3 v(xsw.lat5)=3 v(xsw.lat6)=3
 .nodeset v(xsw.hold0)=3 v(xsw.hold1)=3 v(xsw.hold2)=3 v(xsw.hold3)=3 v(xsw.hold4)=3 v(xsw.hold5)=3 v(xsw.hold6)=3
 .nodeset v(xsw.hb0)=0 v(xsw.hb1)=0 v(xsw.hb2)=0 v(xsw.hb3)=0 v(xsw.hb4)=0 v(xsw.hb5)=0 v(xsw.hb6)=0

@@ -177,8 +177,8 @@ bbotn botn 0 v = {unit_mean("n")}
 {latches}
 
 * Start the operating point near the working bias
-* With the limiters across Cf1, the phi1 operating point settled with both
-* outputs at 0.85 V at tt unless every OTA node had a guess.
+* Without a guess for every OTA node and for the bias cell, the operating point
+* settled with both outputs near 0.9 V at tt and ff_cold.
 .nodeset v(x1p)=1.5 v(x1n)=1.5 v(xint1.sump)=1.5 v(xint1.sumn)=1.5
 .nodeset v(xint1.cmc)=0.8 v(xint1.vbcm)=0.83 v(ib)=0.92
 .nodeset v(xint1.xota{sep}tail)=2.28
@@ -188,6 +188,7 @@ bbotn botn 0 v = {unit_mean("n")}
 .nodeset v(xint1.xota{sep}folda)=0.41 v(xint1.xota{sep}foldb)=0.41 v(xint1.xota{sep}ya)=0.77 v(xint1.xota{sep}yb)=0.77
 .nodeset v(xint1.xota{sep}xa)={{vdd-0.77}} v(xint1.xota{sep}xb)={{vdd-0.77}} v(xint1.xota{sep}psa)={{vdd-0.3}}
 .nodeset v(xint1.xota{sep}psb)={{vdd-0.3}}
+.nodeset v(xbias.nbias)=0.73 v(xbias.pbias)={{vdd-1.2}} v(xbias.nsource)=0.08 v(xbias.kick)=0.03
 
 .csparam vddctl={{vdd}}
 
@@ -273,6 +274,9 @@ xdut inp inn refp refn strobe ib out vdda vddd 0 comparator
 cload out 0 2f
 
 bpre pre 0 v = v(xdut.xpre) - v(xdut.ypre)
+
+* Start the bias cell in its working state, not the one with no current
+.nodeset v(xbias.nbias)=0.73 v(xbias.pbias)={{vdd-1.2}} v(xbias.nsource)=0.08 v(xbias.kick)=0.03
 
 .control
 set num_threads=1
