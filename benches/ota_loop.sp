@@ -115,7 +115,7 @@ icmn 0 x1p dc 0 ac 0
 
 * Start the operating point near the working bias
 .nodeset v(x1p)=1.5 v(x1n)=1.5 v(otap)=1.5 v(otan)=1.5 v(sump)=1.5 v(sumn)=1.5 v(inpf)=1.5 v(innf)=1.5
-.nodeset v(cmc)=0.8 v(vbcm)=0.83 v(ib)=0.92 v(xota.tail)=2.28
+.nodeset v(cmc)=0.8 v(vbcm)=0.83 v(xcmfb.tie)=0.83 v(ib)=0.92 v(xota.tail)=2.28
 .nodeset v(xota.pbias)={vdd-0.9} v(xota.pcasc)={vdd-1.3} v(xota.pcm)={vdd-0.89}
 .nodeset v(xota.abp)={vdd-1.95} v(xota.abp1)={vdd-0.77} v(xota.abn)=1.66 v(xota.abn1)=0.78
 .nodeset v(xota.nsink)=0.83 v(xota.ncasc)=1.28 v(xota.folda)=0.41 v(xota.foldb)=0.41
@@ -131,8 +131,11 @@ icmn 0 x1p dc 0 ac 0
 set num_threads=1
 
 * Solve with KLU, because Sparse lost the operating point in reset at ff_cold
-* with the extracted OTA, through every gmin and source step
-option method=gear reltol=1e-4 klu
+* with the extracted OTA, through every gmin and source step. A 1 Tohm shunt on
+* every node, a thousandth of the gigaohm DC paths, lets the operating point
+* converge at ss, -40 C with bcs passives, where a floating plate left the
+* matrix singular.
+option method=gear reltol=1e-4 klu rshunt=1e12
 save vdda ib i(vib) inpf innf x1p x1n i(vdmp) i(vdmn) i(vcmp) i(vcmn)
 
 * Levels of p1, p2 and rst in phi1, phi2, reset in phi1 and reset in phi2

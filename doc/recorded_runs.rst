@@ -497,3 +497,57 @@ The transients of samples 2, 3, 9, 10 and 17 stopped with a timestep too small u
 These samples were run by ``make mc JOBS=3`` on a clean clone of commit b459d87, beside ``make sweep JOBS=3``; the circuit, the convert bench and the logic are the same in the commit that records them. Every offset is the same as in the record before, made in an earlier session. The offset row of the sign-off configuration measures the first integrator alone; these samples include every other block's mismatch too.
 
 .. mc end
+
+Overrange, negative
+-------------------
+
+An input of -1.3 V followed by 0 V, two fast conversions in one transient, on
+the schematic, made by hand with
+``python3 benches/convert.py --figures code --inputs=-1.3,0 --one-transient --rails --corner CORNER``.
+The tt run was made on commit 5f4a17b, with the breakpoints of that commit
+(75 a clock period, without the window through the adder reset ramp); the
+ff_cold run on commit 5ce7ca1, with the present breakpoints. Neither commit
+has the phase generator's stack-node hold of cdec4b6. The excursion is the
+largest distance of any node beyond the rails after the supply ramp, and the
+device voltage the largest across any hv device in the same window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code of -1.3 V
+     - Code of 0 V after it
+     - 0 V as voltage
+     - Excursion (V)
+     - Its node
+     - Device voltage (V)
+     - Transients run again
+     - CPU (s)
+   * - tt
+     - 0
+     - 160,173
+     - +0.081 mV
+     - 0.285
+     - xlrst.x (level shifter)
+     - 3.585
+     - 0
+     - 1,281
+   * - ff_cold
+     - 0
+     - 160,174
+     - +0.087 mV
+     - 0.279
+     - xlsel4.x (level shifter)
+     - 3.879
+     - 0
+     - 1,283
+
+Both codes of -1.3 V are 0, the bottom of the range, so the result saturates
+without folding back. The largest excursion is the inner node of a level
+shifter, which dips the same amount at every select edge in range too. The
+device voltage is VDDA plus that dip. The kit's model files give 3.3 V as the
+hv devices' largest drain-source voltage, and the specification's supply range
+reaches 3.6 V, so every device that sees the whole supply exceeds that figure
+at the top of the range, in range as much as past full scale. Both runs were
+made while other jobs loaded the machine, so their CPU times are not
+comparable with other records.

@@ -195,7 +195,10 @@ bbotn botn 0 v = {unit_mean("n")}
 .control
 set num_threads=1
 set wr_singlescale
-option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node, a thousandth of the gigaohm DC paths and
+* noiseless, lets the operating point converge at ff_cold, where gmin and
+* source stepping failed on a singular matrix.
+option method=gear reltol=1e-4 rshunt=1e12
 
 set supply = "$&vddctl"
 

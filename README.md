@@ -172,7 +172,8 @@ the counted code. CORNER is any corner of `signoff/nowel_tally.limits.toml`
 | `make cases` | writes the logic testbench's code sequences from the model into `tests/cases/` |
 | `make flow` | the logic through the kit's stock OpenROAD flow, in `build/flow` |
 | `make datasheet SIGNOFF_DIR=build/signoff` | `doc/datasheet.rst` and its plots from a whole sign-off run and the recorded runs |
-| `make crossings` | the block benches at the crossed corners of `doc/crossings.rst` |
+| `make crossings` | the block benches at the crossed corners of `doc/crossings.rst`, on the extracted drawn cells |
+| `make input_range PARAMETERS=...` | the model's input range and SNDR against level from a model run's parameters, in `build/input_range` |
 | `make test` | pytest: measurement code, the model, the benches' fits, the logic testbench in Icarus, the flow's report reading, the datasheet |
 | `make layout` | draws ota, cmfb, int1_switches, int1_caps and int1 into `build/gds` |
 | `make plot` | renders the drawn int1 to `doc/int1.png` |
@@ -197,22 +198,33 @@ configuration in `signoff/`:
 
 The last line of a run is its verdict, and only SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failing item is listed, with its reason, in
-`signoff/pending`. The one row open there is the count of converter
-transients that had to run again, whose reason lies in the simulator (a
-"tool:" row).
+`signoff/pending`, which CI prints before it runs the command.
 
 `signoff/nowel_tally.toml` (kind models) holds the specification's rows and
-the project's own: the DAC select edges and disagreements, the block benches,
-the level shifter at ss, -40 C, VDDA 3.6 V, and the second OTA at ff, 85 C,
-VDDA 3.0 V. Its command benches are `convert` (the whole converter, three
-fast conversions a corner, and the model's agreement with them), `model` (the
-model's parameters from open-loop block runs, then its SNDR), `logic` (the
-self-checking testbench and the reset test in Icarus, no corners) and `flow`
-(the OpenROAD flow, which times its own slow and fast corners). Three planted
-faults are run against it: the second OTA's Miller capacitor halved (caught
-by its phase margin), the adder's x1 and x2 capacitors swapped (caught by the
-model's precise SNDR at ss_hot) and a DWA pointer that wraps modulo 8 (caught
-by the logic bench). `signoff/int1.toml` (kind analog)
+the project's own:
+
+| Project rows | Bench | Where |
+|---|---|---|
+| DAC select edges in phi2, applied against counted code, transients run again | convert | every corner |
+| Overrange: code of +1.3 V at least that of +0.95 V (312,312), 0 V after it within 0.01 % FS of 0 V alone, no node beyond the rails by more than 0.3 V | convert | every corner |
+| Output common mode within 100 mV of VCM at the first I0 strobe, no node beyond the rails by more than 0.3 V, from zero supplies | startup | every corner |
+| Level shifter delays and rails | level_up | ss, -40 C, VDDA 3.6 V, VDDD 1.08 V |
+| First OTA's phase margin (extracted) and second OTA's | ota_loop, ota2_loop | ff, 85 C, VDDA 3.0 V |
+| Comparator decision, offset, code errors, threshold span, non-overlap, adder reset delay | comparator, quantizer, phase_gen | every corner (offset at tt, 20 samples) |
+
+Its command benches are `convert` (the whole converter: three fast
+conversions and one overrange pair a corner, with the model's agreement with
+the three), `model` (the model's parameters from open-loop block runs, then
+its SNDR), `logic` (the self-checking testbench and the reset test in Icarus,
+no corners) and `flow` (the OpenROAD flow, which times its own slow and fast
+corners). Every block bench and block run takes its bias current from the bias
+cell and prints it (`ib_ua`). Three planted faults are run against it: the
+second OTA's Miller capacitor halved (caught by its phase margin), the adder's
+x1 and x2 capacitors swapped (caught by the model's precise SNDR at ss_hot)
+and a DWA pointer that wraps modulo 8 (caught by the logic bench). Two more
+slips of the model's own DWA pointer, modulo 8 and one unit too far each
+cycle, are patches that `tests/test_model_faults.py` applies to a copy.
+`signoff/int1.toml` (kind analog)
 checks the drawn cells with the kit's KLayout DRC deck and Magic and netgen
 LVS, holds the settling of the extracted int1 at tt, ss_hot and ff_cold, and
 runs the layout fault, a via1 cut in place of each via2 of the bottom-row
@@ -221,13 +233,15 @@ stubs of int1 (caught by LVS).
 ## The drawn first integrator
 
 Magic Tcl scripts in `layout/` draw the four blocks of int1 and place and
-route them into int1, which is checked and extracted as one cell. The 14 unit
+route them into int1 (134,120 um2), which is checked and extracted as one
+cell. The 14 unit
 caps sit in one common-centroid row inside a ring of dummies, the OTA's input
 pair, sinks, sources and injectors run ABBA with end dummies, and each
 differential pair of switches is mirrored about its slice's axis. int1_switches
 lies in the bottom row and int1_caps, ota and cmfb in the row above it, and one
 channel of Metal3 tracks between the rows carries every net, the pairs
-mirrored about vcm. `make layout` writes the GDS under `build/`, which is never
+mirrored about vcm. The bias tracks (vbcm, cmc, ib) lie next to vssa, with
+the decoupled vbcm facing the phase tracks across a wider gap. `make layout` writes the GDS under `build/`, which is never
 committed; `doc/int1.png`, made from it by `make plot`, shows the cell.
 
 The sign-off configuration gives each drawn cell a layout key, so every bench
