@@ -384,13 +384,44 @@ Phase generator stack node below ground
    In the startup runs at ss_hot and ff_cold the node between the series
    nmos of the adder reset's NAND in phase_gen (stack_a) fell 0.24 to
    0.32 V below ground once a cycle, during conversions as well as at
-   power-up. It was the largest excursion once the output stages were held
-   off. The clock device sat on top, so when ramp_done fell in phi2 with the
-   clock low, the stack node floated and the falling gate pulled it down
-   through its overlap. ramp_done, the input that arrives last, is now on
-   top. The phase_gen deck at ff_cold then shows the node 14 mV below
-   ground at its lowest after the first cycle, and strobe_to_pa_ns and
-   nonoverlap_ns are unchanged (15.73 and 1.25 ns).
+   power-up. The node floated whenever the clock was low, and ramp_done
+   falling in phi2 pulled it down through the gate overlap. Putting ramp_done
+   on top moved the problem: the start-up bench at ss, -40 C, VDDA 3.6 V then
+   left the node 0.82 V above VDDA during the supply ramp. The clock device
+   is back on top, and a minimum nmos driven by the inverted clock holds the
+   node at ground while the clock is low, when the device above it is off, so
+   the node never floats. In the phase_gen deck the node then stays within
+   44 mV of ground after the first cycle at ff_cold, and strobe_to_pa_ns and
+   nonoverlap_ns are unchanged (15.72 and 1.25 ns).
+
+Bias track beside a phase track
+   In the drawn int1 the OTA's bias track ib lay beside p2b in the channel
+   and took 27 fF from it, and cmc took 3.1 fF from p2b, so every phi2 edge
+   kicked the OTA's bias and its common-mode control. The start-up bench on
+   the extracted int1 then found x1's common mode 99 mV from VCM at the first
+   I0 strobe at ss_hot, settling near 150 mV, against 24 mV on the schematic.
+   The bias tracks now lie next to vssa in the order vbcm, cmc, ib, with the
+   decoupled vbcm facing the phase tracks across a 1.5 um gap. ib then takes
+   3.1 fF from p2b, and the common mode at the first I0 strobe reads 7 to 44 mV
+   at the four corners (extracted int1).
+
+Start-up bench ramp
+   Over the converter bench's 100 ns supply ramp, the bias core's start pulled
+   the comparators' bias outputs 0.30 V below ground at ff_cold through the
+   output mirrors' gate overlap, the largest excursion of the bench. The
+   start-up bench now ramps its supplies over 1 us (the bias row's ramp is
+   10 us), and the outputs then stay within the rails.
+
+Loop bench operating points
+   With the limiters and the drawn bias tracks, ota_loop lost its operating
+   point at ff_cold (singular matrix at the bias cell's kick_top, then every
+   gmin and source step and the transient operating point failed), and at
+   ss, -40 C with bcs passives (a singular matrix at the CMFB's tie and
+   refresh nodes). The noise deck failed the same way at ff_cold. A guess for
+   kick_top and the tie node cleared ff_cold. A 1 Tohm shunt on every node
+   (``rshunt``), a thousandth of the gigaohm DC paths that these decks already
+   carry and noiseless, cleared the rest. The four corners' margins moved by
+   less than 0.1 degree with it.
 
 Settling that moved with the operating-point guesses
    The drawn int1's settling at ss_hot read 51.13 ns with the operating-point
@@ -621,6 +652,13 @@ Loop filter runs that stopped at ff_cold
    under 0.01 dB (hand runs of ``signoff sim ... model --corner ff_cold`` on
    the extracted int1). A run that still stops is run again under a setting
    no looser, as before.
+   With the power-up hold that keeps the outputs at VCM, releasing it before
+   the first clock edge became the trouble: the phases then started on the
+   integrators' release transient, the adder plates went 0.5 V below ground
+   at the first edge and the run at -0.8 V and ff_cold stopped 2.6 ns after
+   it. The runs now start CLK at 150 ns and release the hold two clock rises
+   later, as the converter's logic does, and take the convert bench's
+   breakpoints at the phase edges.
 
 Noise that the model filtered away
    The model injected the first integrator's .noise figure as white noise on
@@ -679,7 +717,7 @@ Ideal bias in the block runs
    and the block benches print the current that the OTA gets (``ib_ua``).
    The bias cell gives 3.78 uA at ss_cold against 5 uA, and settle on the
    schematic at ss_cold read 37.6 ns with it. The noise decks' operating
-   point then needed a guess for every OTA node (see "Noise of DC paths").
+   point then needed a guess for every OTA node and for the bias cell.
 
 Loop filter run that stopped at tt
    With the power-up hold in both OTAs, the loop-filter run at +0.8 V and tt
