@@ -551,3 +551,45 @@ reaches 3.6 V, so every device that sees the whole supply exceeds that figure
 at the top of the range, in range as much as past full scale. Both runs were
 made while other jobs loaded the machine, so their CPU times are not
 comparable with other records.
+
+Breakpoints at the phase edges, side by side
+--------------------------------------------
+
+The convert bench at ff_cold on the schematic, twice at the same time on
+commit 5ce7ca1: once as it stands (``python3 benches/convert.py --corner
+ff_cold``) and once without the breakpoints at the phase edges
+(``--no-breakpoints``), which is how the bench ran before. Each run makes the
+three fast conversions, the +1.3 V then 0 V pair and the model's three
+loop-filter runs (those had no breakpoints on this commit in either run).
+Other jobs loaded the machine throughout, alike for both.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Transients that stopped under the first setting
+     - Run again
+     - Codes of -0.8, 0, +0.8 V
+     - Overrange codes
+     - CPU of every ngspice run (s)
+     - Wall (s)
+   * - with breakpoints
+     - none
+     - 0
+     - 31,585, 160,174, 288,735
+     - 320,320, 160,146
+     - 4,092
+     - 1,777
+   * - without
+     - +0.8 V at 5.24 us, overrange at 5.07 us (and again under Gear with a 1 ns step)
+     - 3
+     - 31,585, 160,174, 288,735
+     - 320,320, 160,146
+     - 4,047
+     - 3,652
+
+Both runs give the same codes. Without the breakpoints three runs had to be
+repeated and the bench took twice the wall time; with them no run stopped,
+and the CPU of the two runs is within 1 %, which puts the cost of the
+breakpoints about where the repeated runs were. Both CPU figures include the
+loop-filter run at +0.8 V, which stopped under two settings in each.
