@@ -415,6 +415,32 @@ def run_decks(decks, env):
         raise MeasureError("ngspice failed: " + "; ".join(failed))
 
 
+# The limiter pairs across Cf1 and Cf2, by the nets that they join (schematic and extracted int1)
+LIMITED_PAIRS = ({"sump", "outn"}, {"sumn", "outp"}, {"sump", "x1p"}, {"sumn", "x1n"})
+DEVICE = re.compile(r"^x\S*\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_nmos\b", re.I)
+
+
+def without_limiters(netlist_text):
+    """The netlist without the diode-connected limiters across the integrators' feedback caps, and their count.
+
+    They carry no current and make no noise at the operating point, where they
+    have no voltage across them, but with them in, no operating point was
+    found at ss_cold and ff_cold: every gmin and source step failed, and the
+    transient operating point stopped with the outputs near 0.9 V.
+    """
+    kept = []
+    removed = 0
+    for line in netlist_text.splitlines(keepends=True):
+        match = DEVICE.match(line)
+        if match:
+            drain, gate, source = (node.lower() for node in match.groups())
+            if gate == drain and {drain, source} in LIMITED_PAIRS:
+                removed += 1
+                continue
+        kept.append(line)
+    return "".join(kept), removed
+
+
 def noise_estimates(header: Path, netlist: Path, run_dir: Path, env: dict) -> dict:
     """Every noise term of the model: .noise runs with the clocked switches held static, and kT/C figures.
 
@@ -430,11 +456,18 @@ def noise_estimates(header: Path, netlist: Path, run_dir: Path, env: dict) -> di
     contains_cells(netlist, INT1_CELLS + COMPARATOR_CELLS)
     vdd = header_vdd(header)
 
+    # leave the limiters out of the first integrator's deck
+    run_dir.mkdir(parents=True, exist_ok=True)
+    text, removed = without_limiters(netlist.read_text())
+    print(f"noise: {removed} limiter devices left out of the first integrator's deck", file=sys.stderr)
+    unlimited = run_dir / "cells_without_limiters.spice"
+    unlimited.write_text(text)
+
     # write one deck per block
     int1_dir = run_dir / "noise_int1"
     comparator_dir = run_dir / "noise_comparator"
     decks = []
-    for folder, text in ((int1_dir, int1_deck(header.resolve(), netlist.resolve())),
+    for folder, text in ((int1_dir, int1_deck(header.resolve(), unlimited.resolve())),
                          (comparator_dir, comparator_deck(header.resolve(), netlist.resolve()))):
         folder.mkdir(parents=True, exist_ok=True)
         for old in folder.glob("*.txt"):

@@ -269,3 +269,18 @@ def test_comparator_term_adds_the_latch_to_the_preamplifier(tmp_path):
     header.write_text(".param vdd=3.0\n")
     with pytest.raises(MeasureError, match="temperature"):
         noise.model_terms(header, {"preamplifier_noise_v": 3e-4, "preamplifier_gain": 3.7})
+
+
+def test_limiters_are_left_out_and_nothing_else():
+    text = (".subckt int1_switches a\n"
+            "xlimpa sump sump outn vssa sg13_hv_nmos w=2u l=0.5u\n"
+            "xlimpb outn outn sump vssa sg13_hv_nmos w=2u l=0.5u\n"
+            "xmref ib ib vssa vssa sg13_hv_nmos w=2u l=2u ng=1\n"
+            "xmabp2 abp abp abp1 vdda sg13_hv_pmos w=2.5u l=0.5u ng=1\n"
+            "xrsp sump rst outn vssa sg13_hv_nmos w=2u l=0.45u\n"
+            "X12 x1n x1n sumn vssa sg13_hv_nmos w=2u l=0.5u\n"
+            ".ends\n")
+    kept, removed = noise.without_limiters(text)
+    assert removed == 3
+    assert "xlimpa" not in kept and "xlimpb" not in kept and "X12" not in kept
+    assert "xmref" in kept and "xmabp2" in kept and "xrsp" in kept
