@@ -52,15 +52,18 @@ Running the crossings
 
 A crossing is not a corner of ``signoff/nowel_tally.limits.toml``, so
 ``signoff sim`` can reach only the first of them (``--corner ss_cold --at
-vdd=3.6``). ``scripts/crossings.py`` runs the eight block benches at all four
+vdd=3.6``). ``scripts/crossings.py`` runs the nine block benches at all four
 crossings instead::
 
     python3 scripts/crossings.py
     python3 scripts/crossings.py --crossing ff_hot_lv --bench ota2_loop
 
 Each bench is run as ``signoff/nowel_tally.toml`` configures it, with its own
-deck and post script, on the schematic cells that the deck includes. The
-script writes the crossing's header with ``ngrun.header``, makes the deck's
+deck and post script. The drawn cells (ota, cmfb, int1_switches, int1_caps and
+int1) are extracted first with ``signoff extract signoff/int1.toml`` and
+replace their schematics in every deck that includes them, with the inner
+node names of the flat int1 (``xint1.xota_tail``); ``--schematic`` keeps the
+schematics. The script writes the crossing's header with ``ngrun.header``, makes the deck's
 ``.include`` paths absolute with ``ngrun.absolute_includes``, runs ``ngspice
 -b`` in an environment from ``ngrun.environment`` and then runs the post
 script from the project root in the same environment. At most two ngspice
@@ -80,22 +83,27 @@ misses a judged limit, and 0 otherwise.
 Results
 -------
 
-The table comes from one run of ``scripts/crossings.py`` on the circuits as
-they are now, that is with the first OTA resized for offset, the phase
-generator's enable nodes with their capacitors, the comparators' latch nodes
-with their wire loads and the second integrator's wider reset switches. All
-32 runs gave their figures, and no figure misses a spec or row limit. The
-settle row is from a later run of ``scripts/crossings.py --bench settle`` on
-commit b8e1c29, after the settle deck had gained three reset cycles; the first
-run had read 34.4, 23.1, 24.8 and 34.3 ns. The two
-cases kept as rows of the sign-off configuration (the level shifter at
-ss_cold_hv and the second OTA at ff_hot_lv) are also measured in every CI run.
+The table comes from runs of ``scripts/crossings.py`` on the circuit as it is
+now: the OTAs with their power-up hold, the limiters across Cf1 and Cf2, the
+CMFBs' output holds, the adder's x2 plates released on p2d, the phase
+generator's stack-node hold, and every block bench fed by the bias cell. The
+script extracts the drawn cells first (``signoff extract signoff/int1.toml``),
+so ota_loop, settle and startup simulate the extracted OTA, CMFB, switches and
+caps, and every other block is a schematic. bias_startup, level_up and
+comparator are from the first run of the day, on commit 936a9d7's circuits
+for those blocks, which have not changed since; phase_gen and quantizer are
+from a run after the stack-node hold; ota_loop, ota2_loop, settle and startup
+are from runs on commit e5290ba's circuit (startup at ss_cold_hv after the
+stack-node hold). No figure misses a spec or row limit. Every run gave its
+figures: before ota_loop's operating point got its shunt
+(``doc/design_notes.rst``, "Loop bench operating points") the bench failed at
+ss_cold_bcs and ff_cold_wcs, and before the stack-node hold startup read
+0.82 V of excursion at ss_cold_hv.
 
-Every figure comes from the schematic. A limit marked "spec" is a row of the
-specification, "budget" is a block budget of the architecture, and
-"row" is a limit of a row of the project's configuration
-(see Rows below). Current budgets hold at typical, so a figure above
-one at a crossing is noted but is not a miss.
+A limit marked "spec" is a row of the specification, "budget" is a block
+budget of the architecture, and "row" is a limit of a row of the project's
+configuration (see Rows below). Current budgets hold at typical, so a figure
+above one at a crossing is noted but is not a miss.
 
 .. list-table::
    :header-rows: 1
@@ -138,17 +146,17 @@ one at a crossing is noted but is not a miss.
    * - phase_gen
      - current_ua
      - 150 with the shifters and drivers (budget)
-     - 36.4
-     - 28.6
-     - 25.5
-     - 38.3
+     - 36.6
+     - 28.7
+     - 25.6
+     - 38.4
    * - level_up
      - rise_ns
      - at most 2.5 (row)
-     - 0.483
-     - 0.322
-     - 0.425
-     - 0.180
+     - 0.488
+     - 0.325
+     - 0.429
+     - 0.182
    * - level_up
      - fall_ns
      - at most 2.5 (row)
@@ -187,10 +195,10 @@ one at a crossing is noted but is not a miss.
    * - quantizer
      - threshold_scale
      - 0.9 to 1.1 (row)
-     - 0.959
+     - 0.969
      - 1.04
-     - 1.04
-     - 0.971
+     - 1.05
+     - 0.982
    * - quantizer
      - ladder_ua
      - 50 (budget)
@@ -198,41 +206,55 @@ one at a crossing is noted but is not a miss.
      - 54.6 (above)
      - 55.6 (above)
      - 45.7
-   * - ota_loop
+   * - ota_loop (extracted)
      - dm_pm_deg
      - at least 55 (spec)
-     - 77.1
-     - 57.6
-     - 66.5
-     - 78.6
-   * - ota_loop
+     - 73.1
+     - 60.4
+     - 67.2
+     - 73.9
+   * - ota_loop (extracted)
      - cm_pm_deg
      - at least 45 (spec)
+     - 72.0
+     - 63.5
+     - 65.4
+     - 72.3
+   * - ota2_loop
+     - dm_pm_deg
+     - at least 55 (spec)
+     - 71.5
+     - 59.4
+     - 64.8
      - 73.4
-     - 65.6
-     - 68.0
-     - 73.6
-   * - ota2_loop
-     - dm_pm_deg
-     - at least 55 (spec)
-     - 75.6
-     - 57.0
-     - 64.7
-     - 77.7
    * - ota2_loop
      - cm_pm_deg
      - at least 45 (spec)
-     - 80.0
-     - 73.3
-     - 76.0
-     - 80.0
-   * - settle
+     - 79.2
+     - 73.5
+     - 75.9
+     - 79.1
+   * - settle (extracted int1)
      - time_ns
      - at most 60 (spec)
-     - 34.53
-     - 22.96
-     - 24.68
-     - 34.39
+     - 43.1
+     - 24.8
+     - 27.6
+     - 43.7
+   * - startup (extracted int1)
+     - cm_mv
+     - at most 100 (row)
+     - 22.9
+     - 46.0
+     - 21.6
+     - 29.9
+   * - startup (extracted int1)
+     - excursion_v
+     - at most 0.3 (row)
+     - 0.267
+     - 0.253
+     - 0.235
+     - 0.272
 
 The same benches, run by hand through ``scripts/ngrun.py`` at the sign-off
 corners, give a non-overlap of 1.25 ns (ff_cold) to 2.96 ns (ss_hot), an
@@ -258,12 +280,11 @@ Second OTA phase margin at ff_hot_lv
    with ``at = {temp = 85, vdd = 3.0}``).
 
 First OTA phase margin at ff_hot_lv
-   ota_loop gives 57.7 degrees at ff_hot_lv, again in reset during phi2, at
-   51.8 MHz. The row holds by 2.7 degrees, less than the 4.1 degrees that it
-   had before the OTA was resized for offset, and this is the lowest margin
-   of the first OTA at any crossing. No sign-off row holds this case, so it
-   must be checked again after any change to the first OTA or its reset
-   switches.
+   The extracted OTA gave 51.07 degrees at ff, 85 C, VDDA 3.0 V, in reset
+   during phi2, with the bench's ideal 5 uA. With the bias cell's own current
+   there (6.4 uA) and the zero resistors raised from 4.7 to 6.2 kohm it gives
+   60.4 degrees, and the case is the row phase_margin_ff_hot on the extracted
+   OTA (ff_cold with ``at = {temp = 85, vdd = 3.0}``).
 
 Adder reset delay at ff_cold
    The phase generator gives 15.7 ns from the comparator strobe to pa at
@@ -366,6 +387,16 @@ ss_cold_hv above.
      - at least 15 ns
      - all
      - timing table, phi_a after every decision
+   * - phase_margin_ff_hot
+     - ota_loop.dm_pm_deg
+     - at least 55 degrees
+     - ff_cold at 85 C and VDDA 3.0 V
+     - the specification's phase-margin row, on the extracted OTA
+   * - ota2_phase_margin_ff_hot
+     - ota2_loop.dm_pm_deg
+     - at least 55 degrees
+     - ff_cold at 85 C and VDDA 3.0 V
+     - the specification's row for the second OTA
 
 The comparator's offset figure is the differential input, less the
 threshold, at which the preamplifier's two outputs balance. It is found by a
@@ -383,67 +414,10 @@ error.
 CPU time at the crossings
 -------------------------
 
-The CPU time of each run, ngspice and post script together, from the run of
-``scripts/crossings.py`` above with the installed ngspice and two runs at a
-time on a loaded machine. The 32 runs took 648 s of CPU and 331 s of wall
-time. The last row is the later settle run, two runs at a time on an idle
-machine (257 s of CPU, 138 s of wall time); it is not in the totals.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Bench
-     - ss_cold_hv
-     - ff_hot_lv
-     - ss_cold_bcs
-     - ff_cold_wcs
-   * - bias_startup
-     - 0.8 s
-     - 0.8 s
-     - 0.8 s
-     - 0.8 s
-   * - phase_gen
-     - 8.0 s
-     - 7.8 s
-     - 7.8 s
-     - 8.4 s
-   * - level_up
-     - 13.5 s
-     - 14.4 s
-     - 13.9 s
-     - 14.2 s
-   * - comparator
-     - 14.4 s
-     - 15.9 s
-     - 14.7 s
-     - 16.5 s
-   * - quantizer
-     - 84.3 s
-     - 65.3 s
-     - 89.1 s
-     - 79.4 s
-   * - ota_loop
-     - 4.8 s
-     - 2.5 s
-     - 2.9 s
-     - 3.0 s
-   * - ota2_loop
-     - 0.9 s
-     - 0.8 s
-     - 0.9 s
-     - 0.9 s
-   * - settle
-     - 50.3 s
-     - 27.2 s
-     - 46.3 s
-     - 36.3 s
-   * - all eight
-     - 177 s
-     - 135 s
-     - 177 s
-     - 160 s
-   * - settle, later run, six reset cycles
-     - 80.4 s
-     - 49.8 s
-     - 69.2 s
-     - 57.7 s
+The first run of the day, every bench at every crossing with the drawn cells
+extracted (36 runs), took 2,091 s of CPU and 1,567 s of wall time with the
+installed ngspice, two runs at a time on a machine that other jobs loaded
+heavily, so the figures are not comparable with other records. The slowest
+runs were the quantizer (92 to 123 s), ota_loop at ss_cold_bcs (154 to 161 s
+with its operating point's gmin steps), settle (122 to 226 s) and startup
+(40 to 54 s). ``build/crossings/crossings.json`` holds each run's CPU time.
