@@ -77,9 +77,13 @@ the last integration cycle, and BUSY falls at that rise.
 
 ## Results
 
-Every figure comes from one run of `.ci/run` on a clean clone of commit
+The first table comes from one run of `.ci/run` on a clean clone of commit
 7b4f7d7 with the installed ngspice 45 (2,692 s on 8 cores, with no other job
-on the machine). "Extracted" means that the bench simulated the drawn int1
+on the machine). The circuit has changed since (power-up hold, limiters
+across Cf1 and Cf2, the adder's x2 plates on p2d, the OTA's zero resistors,
+the phase generator's stack-node hold, int1's bias tracks), and the benches
+now take their bias from the bias cell, so those figures are not yet those of
+the present tree; the second table gives the present tree's own runs. "Extracted" means that the bench simulated the drawn int1
 (or, for the OTA's loop, the drawn OTA, cmfb, int1_switches and int1_caps)
 after Magic's capacitance extraction, with every other block as a schematic
 with estimated wire loads.
@@ -115,6 +119,23 @@ gives every row with its margin, and its plots.
 | Adder reset after the strobe (ns) | at least 15 | 26.1 | 28.3 | 41.9 | 15.7 | schematic |
 | Convert transients run again | 0 (pending, tool) | 1 | 1 | 0 | 3 | extracted int1 |
 
+| Present tree, hand and bench runs | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|
+| SNDR, precise / fast (dB) | at least 78 at ss_hot | 87.03 / 81.40 | 88.80 / 82.79 | 83.85 / 80.47 | 87.39 / 81.50 | model, schematic block runs |
+| Start-up common mode at the first I0 strobe, x1 / x2 (mV) | at most 100 | 20.9 / 35.0 | 6.9 / 8.1 | 24.0 / 25.9 | 17.9 / 44.1 | extracted int1, 1 us ramp |
+| Start-up excursion beyond the rails (V) | at most 0.3 | 0.268 | 0.234 | 0.238 | 0.276 | extracted int1 |
+| VDDA / VCM current while held (uA) | | 407 / 0.012 | 322 / 0.014 | 400 / 0.021 | 419 / 0.008 | extracted int1 |
+| OTA phase margin, differential / common mode (deg) | at least 55 / 45 | 66.5 / 67.8 | 69.6 / 71.0 | 68.7 / 68.9 | 66.5 / 66.9 | extracted OTA, bias cell |
+| First integrator settling (ns) | at most 60 | | | 39.8 | | extracted int1, bias cell |
+| Overrange +1.3 V then 0 V: codes, recovery (% FS), excursion (V) | 312,312 min, 0.01, 0.3 | | | | 320,320 and 160,146, 0.0087, 0.279 | schematic, commit 5ce7ca1 |
+
+The SNDR figures are `signoff sim ... model --schematic` runs of commit
+e5290ba (ss_hot and tt of 5f4a17b's circuit with the same noise deck fixes
+gave the same to 0.03 dB); the start-up, margin and settling figures are
+`signoff sim` runs on the extracted int1 of commit 71574cd to e5290ba. The
+overrange figures are from the side-by-side record in
+`doc/recorded_runs.rst`.
+
 | Row without corners | Limit | Figure | Source |
 |---|---|---|---|
 | Logic testbench failures, every cycle of every case | 0 | 0 | RTL in Icarus |
@@ -127,21 +148,27 @@ gives every row with its margin, and its plots.
 | Row at a crossing | Limit | Figure | Netlist |
 |---|---|---|---|
 | Level shifter rise / fall, ss, -40 C, VDDA 3.6 V, VDDD 1.08 V (ns) | at most 2.5 | 0.48 / 2.11 | schematic |
-| Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 57.0 | schematic |
+| Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 57.0 (59.4 on the bias cell, present tree) | schematic |
+| First OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 60.4 (present tree) | extracted OTA, bias cell |
 | Drawn int1 settling, its own configuration (ns) | at most 60 | 47.9 (tt), 51.67 (ss_hot), 47.47 (ff_cold) | extracted int1 |
 
 Bias start-up reads 0 because every bias current is within 5 % of its final
-value when the ramp ends. The drawn int1 is 126,110 um2 and passes the kit's
+value when the ramp ends. The drawn int1 is 134,120 um2 on the present tree
+(126,110 um2 at 7b4f7d7) and passes the kit's
 KLayout DRC deck with no error and LVS with a match, as do its four cells.
 The logic's power is the flow's vectorless estimate at its typical corner and
 is over the plan's 50 uW budget (`doc/design_notes.rst`, "Logic power over its
 budget"); it is not part of the specification's power row.
 
-Some converter transients stop with a timestep too small because ngspice 45's
-PSP 103 model returns NaN on one Newton iterate (`doc/design_notes.rst`). The
-convert bench runs such a transient again under settings no looser than the
-first and counts it. The row that holds that count at 0 is pending with a
-reason that starts with "tool:", and it is the only row that is not met.
+Converter transients used to stop with a timestep too small where one step
+ran across a fast inner edge (a latch regenerating, the adder reset edge made
+by a ramp inside phase_gen) and the PSP 103 model's Newton solve ran away to
+NaN (`doc/design_notes.rst`, "Steps across a fast edge"). The convert bench
+now puts breakpoints ahead of every phase edge of its own corner and through
+the latch regeneration, and in the side-by-side run of
+`doc/recorded_runs.rst` no transient stopped with them, against three without
+them. A transient that still stops is run again under settings no looser and
+counted by the row runs_through.
 
 ## Getting started
 
