@@ -160,6 +160,15 @@ Overrange
    (it dips by the same amount in range). A reset on a stuck code was not
    used, because the code is 7 in 13 of 14 cycles at +0.98 V.
 
+Select latch node past the rails, drawn
+   In the sign-off run of commit e5290ba, the +1.3 V overrange transient on
+   the extracted int1 put the select latch node hb3 of int1_switches 0.40 V
+   past the rails at ff_cold and 0.34 V at ss_hot, over the 0.3 V of the
+   overrange_excursion row. The same transient on the schematic stayed within
+   0.28 V, so the kick comes through the drawn coupling of that node, which a
+   minimum inverter drives. It is not mended yet, and the row stands in
+   ``signoff/pending``.
+
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's
    outputs were still at 0 V when the first strobes came. The comparators'
