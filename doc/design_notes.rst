@@ -707,6 +707,15 @@ Second integrator's leak above 1
    then gave leak2 0.99992, and the model bench on the schematic 0.9999 at
    tt and ss_hot. A fit above 1 still fails the bench.
 
+Second integrator's leak on the extracted int1
+   In the sign-off run of commit e5290ba the loop-filter fit on the extracted
+   int1 read leak2 1.00017 at tt and 1.00011 at ss_cold, above 1, so the
+   model and convert benches failed there; ss_hot read 0.99967 and ff_cold
+   passed too. The same fit on the schematic read 0.99991 at all four
+   corners after the adder's x2 plates moved to p2d, so the drawn int1 adds a
+   charge that follows x2 or x1. It is not found yet, and the check was left
+   as it is.
+
 DWA tests beside the loop
    The model's DWA tests checked ``dwa_masks()``, while the loop kept a
    pointer of its own, so a pointer kept modulo 8 in the loop still passed
