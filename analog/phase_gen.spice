@@ -17,14 +17,18 @@ xm5 core1b clk_hv vdda vdda sg13_hv_pmos w=0.7u l=0.4u        ; weak, so pa fall
 xm6 core1b fb2 vdda vdda sg13_hv_pmos w=2u l=0.4u
 
 * Drive phi1
-xm7 p1 core1b vssa vssa sg13_hv_nmos w=1u l=0.45u             ; 0.56 ns edges at tt
-xm8 p1 core1b vdda vdda sg13_hv_pmos w=3u l=0.4u              ; also charges the ramp
-xm9 p1b p1 vssa vssa sg13_hv_nmos w=1u l=0.45u                ; 0.52 ns edges at tt
-xm10 p1b p1 vdda vdda sg13_hv_pmos w=2.5u l=0.4u
-xm11 p1d p1b vssa vssa sg13_hv_nmos w=1.5u l=0.45u            ; 0.54 ns edges at tt
-xm12 p1d p1b vdda vdda sg13_hv_pmos w=3.5u l=0.4u
-xm13 p1db p1d vssa vssa sg13_hv_nmos w=1.5u l=0.45u           ; 0.45 ns edges at tt
-xm14 p1db p1d vdda vdda sg13_hv_pmos w=4u l=0.4u
+* The drivers were first sized for 5 fF of wiring. The drawn int1 puts 70 to
+* 160 fF of wiring on each line, up to 52 fF of it to the neighbouring phase
+* track, and the slow, coupled edges shifted the second integrator's charge by
+* an amount that followed x2, so that its leak came out above 1 at tt.
+xm7 p1 core1b vssa vssa sg13_hv_nmos w=3u l=0.45u             ; three times the first cut, for the drawn int1
+xm8 p1 core1b vdda vdda sg13_hv_pmos w=9u l=0.4u              ; also charges the ramp
+xm9 p1b p1 vssa vssa sg13_hv_nmos w=3u l=0.45u
+xm10 p1b p1 vdda vdda sg13_hv_pmos w=7.5u l=0.4u
+xm11 p1d p1b vssa vssa sg13_hv_nmos w=4.5u l=0.45u
+xm12 p1d p1b vdda vdda sg13_hv_pmos w=10.5u l=0.4u
+xm13 p1db p1d vssa vssa sg13_hv_nmos w=4.5u l=0.45u
+xm14 p1db p1d vdda vdda sg13_hv_pmos w=12u l=0.4u
 
 * Start phi2, core2b = NAND(clk_b, fb1)
 xm15 core2b clk_b stack2 vssa sg13_hv_nmos w=1u l=0.45u       ; series pair
@@ -33,14 +37,14 @@ xm17 core2b clk_b vdda vdda sg13_hv_pmos w=1.5u l=0.4u        ; prompt end of ph
 xm18 core2b fb1 vdda vdda sg13_hv_pmos w=1.5u l=0.4u
 
 * Drive phi2
-xm19 p2 core2b vssa vssa sg13_hv_nmos w=1.5u l=0.45u          ; 0.49 ns edges at tt
-xm20 p2 core2b vdda vdda sg13_hv_pmos w=3.5u l=0.4u
-xm21 p2b p2 vssa vssa sg13_hv_nmos w=1.5u l=0.45u             ; 0.49 ns edges at tt
-xm22 p2b p2 vdda vdda sg13_hv_pmos w=4u l=0.4u
-xm23 p2d p2b vssa vssa sg13_hv_nmos w=2u l=0.45u              ; 0.54 ns edges at tt
-xm24 p2d p2b vdda vdda sg13_hv_pmos w=5u l=0.4u
-xm25 p2db p2d vssa vssa sg13_hv_nmos w=2.5u l=0.45u           ; 0.42 ns edges at tt
-xm26 p2db p2d vdda vdda sg13_hv_pmos w=6u l=0.4u
+xm19 p2 core2b vssa vssa sg13_hv_nmos w=4.5u l=0.45u          ; three times the first cut, as for phi1
+xm20 p2 core2b vdda vdda sg13_hv_pmos w=10.5u l=0.4u
+xm21 p2b p2 vssa vssa sg13_hv_nmos w=4.5u l=0.45u
+xm22 p2b p2 vdda vdda sg13_hv_pmos w=12u l=0.4u
+xm23 p2d p2b vssa vssa sg13_hv_nmos w=6u l=0.45u
+xm24 p2d p2b vdda vdda sg13_hv_pmos w=15u l=0.4u
+xm25 p2db p2d vssa vssa sg13_hv_nmos w=7.5u l=0.45u
+xm26 p2db p2d vdda vdda sg13_hv_pmos w=18u l=0.4u
 
 * Delay the enables
 * fb1 and fb2 are slow copies of p1db and p2db, and they set the gap from the fall of one

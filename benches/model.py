@@ -53,8 +53,8 @@ def main():
     except (MeasureError, OSError) as error:
         sys.exit(f"model: {error}")
 
-    for name in ("b1", "input_gain", "offset_v", "leak1", "fit_rms_v", "b2", "leak2", "offset2_v", "fit2_rms_v",
-                 "adder_scale_v", "adder_x1", "adder_x2", "adder_offset_v", "adder_fit_rms_v"):
+    for name in ("b1", "input_gain", "offset_v", "leak1", "fit_rms_v", "b2", "leak2", "offset2_v", "cubic2_per_v2",
+                 "fit2_rms_v", "adder_scale_v", "adder_x1", "adder_x2", "adder_offset_v", "adder_fit_rms_v"):
         print(f"model: {name} = {fit[name]:.6g}", file=sys.stderr)
     print("model: thresholds = " + " ".join(f"{value:+.4f}" for value in fit["thresholds"]), file=sys.stderr)
     print(f"model: DAC unit {area:.1f} um2, sigma {100 * unit_sigma:.3f} % from the kit's cap_cmim", file=sys.stderr)

@@ -40,15 +40,17 @@ xlpab mid pab mid vdda_load sg13_hv_pmos w=4u l=0.4u ng=1
 xlsn 0 strobe 0 0 sg13_hv_nmos w=14u l=0.45u ng=7
 xlsp vdda_load strobe vdda_load vdda_load sg13_hv_pmos w=7u l=0.4u ng=14
 
-* Routing between the blocks
-xwp1 p1 0 cparasitic c=30f
-xwp1b p1b 0 cparasitic c=30f
-xwp1d p1d 0 cparasitic c=30f
-xwp1db p1db 0 cparasitic c=30f
-xwp2 p2 0 cparasitic c=30f
-xwp2b p2b 0 cparasitic c=30f
-xwp2d p2d 0 cparasitic c=30f
-xwp2db p2db 0 cparasitic c=30f
+* Routing
+* Each phase line carries the drawn int1's extracted wiring (its coupling to the
+* neighbouring tracks counted to ground) and 30 fF between the blocks.
+xwp1 p1 0 cparasitic c=180f
+xwp1b p1b 0 cparasitic c=190f
+xwp1d p1d 0 cparasitic c=115f
+xwp1db p1db 0 cparasitic c=120f
+xwp2 p2 0 cparasitic c=130f
+xwp2b p2b 0 cparasitic c=100f
+xwp2d p2d 0 cparasitic c=110f
+xwp2db p2db 0 cparasitic c=120f
 xwpa pa 0 cparasitic c=10f
 xwpab pab 0 cparasitic c=10f
 xwstrobe strobe 0 cparasitic c=20f

@@ -710,11 +710,35 @@ Second integrator's leak above 1
 Second integrator's leak on the extracted int1
    In the sign-off run of commit e5290ba the loop-filter fit on the extracted
    int1 read leak2 1.00017 at tt and 1.00011 at ss_cold, above 1, so the
-   model and convert benches failed there; ss_hot read 0.99967 and ff_cold
-   passed too. The same fit on the schematic read 0.99991 at all four
-   corners after the adder's x2 plates moved to p2d, so the drawn int1 adds a
-   charge that follows x2 or x1. It is not found yet, and the check was left
-   as it is.
+   model and convert benches failed there. The schematic read 0.99991 at all
+   four corners. Two faults were behind it.
+
+   The fit could not see the leak. Under the loop's own selects x2 stays
+   within 0.2 V, so a leak of a few 1e-5 moves a step by a few uV, no more than
+   the fit's residual. Moving the instant at which x1 is read by 1 ns swung
+   the fitted leak2 between 0.9995 and 1.0003. The run at 0 V now takes DAC
+   counts that hold x1 near +0.2 V or -0.2 V for several cycles, so that x2
+   sweeps about -0.5 to +0.6 V (``SWEEP_COUNTS`` in ``nowel_tally/fit.py``).
+   At ff_cold the wider sweep showed a cubic term in x2 in the second
+   integrator's step. Near x2 = 0.58 V a step missed the linear fit by 17 uV,
+   and the fitted leak2 came to 1.00002. The fit now has a term in x2 cubed, which the model leaves
+   out because x2 stays within 0.2 V in the runs that follow the loop at
+   -0.8 and +0.8 V. With it the same runs
+   gave leak2 0.99995 at ff_cold and tt and 0.99993 at ss_cold.
+
+   The drawn int1 also made the leak real. One 0 V run at tt with the sweep
+   counts gave leak2 1.00007 with the extracted int1 and 0.99999 with its
+   schematic. With int1 fed from a second phase generator it gave 0.99998,
+   with only its phi1 lines from the second generator 1.00008, so the cause
+   lay on the phi2 lines. The drawn int1 puts 70 to 160 fF of wiring on each
+   phase line, up to 52 fF of it to the neighbouring phase track, against the
+   5 fF the phase generator's drivers had been sized for. The slower, coupled
+   edges let a charge that follows x2 into the second integrator, as the
+   adder's x2 plates had done before (the entry above). Which edge carries it
+   was not traced. With the
+   drivers three times as wide the same run gave 0.99998, and the offset2 of
+   0.46 mV that the shared phi1 lines had caused fell to -0.03 mV. The
+   phase_gen bench now loads each line with the extracted wiring.
 
 DWA tests beside the loop
    The model's DWA tests checked ``dwa_masks()``, while the loop kept a

@@ -1,9 +1,12 @@
 """Model parameters from open-loop block runs."""
 
 import dataclasses
+import fcntl
 import functools
+import hashlib
 import json
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -30,12 +33,21 @@ STEP_CYCLES = 16
 SELECT_AT_NS = 20.0
 EDGE_NS = 0.2
 STEP_INPUTS = (-0.8, 0.0, 0.8)
+# The run at 0 V does not follow the loop. Its DAC counts hold x1 near +0.2 V
+# or -0.2 V for several cycles at a time, so that x2 sweeps -0.5 to +0.6 V and
+# the second integrator's leak of a few 1e-5 stands clear of the fit's noise.
+# Under the loop's own selects x2 stays within 0.2 V, and a fitted leak2 came
+# out either side of 1 from one corner to the next.
+SWEEP_COUNTS = (2, 4, 3, 5, 5, 3, 4, 3, 4, 3, 2, 3, 3, 4, 3, 4)
 GUARD_S = 1e-9
 PHASE1_GUARD_S = 4e-9
 LEAK_ROUNDING = 1e-9
 # Integration settings: the first, then those a run that stops gets, none looser
 SETTINGS = [("method=gear reltol=1e-3", 1.0), ("method=trap reltol=1e-3", 1.0), ("method=gear reltol=1e-3", 0.5),
             ("method=gear reltol=1e-3", 0.1)]
+# Both the convert and the model bench fit the loop filter at each corner from
+# the same three runs, so they share one set, made by whichever comes first.
+SHARED_RUNS = ROOT / "build" / "loop_filter"
 # the source resistances of the convert bench
 REFERENCE_OHMS = 10
 INPUT_OHMS = 100
@@ -245,10 +257,13 @@ def fit_second_integrator(runs):
     Each run is (x1, x2): x1 as the second integrator samples it, at the end
     of phi1 of each integration cycle, and x2 before the first integration
     cycle and after each one, so
-    step2[n] = b2 x1[n] + (leak2 - 1) x2[n] + offset2.
+    step2[n] = b2 x1[n] + (leak2 - 1) x2[n] + cubic2 x2[n]^3 + offset2.
     x1 at the end of phi2 would not do, because the first integrator is
     still settling then (by about 0.07 % of its step at ss_hot), and that
-    error, which follows the DAC level, was taken for a leak above 1.
+    error, which follows the DAC level, was taken for a leak above 1. The
+    cubic term takes up the integrator's nonlinearity where the 0 V run swings
+    x2 to 0.6 V. Left out, it pushed the linear leak above 1 at ff_cold. The
+    model leaves it out, as x2 stays within 0.2 V in the runs that follow the loop.
     """
     rows = []
     steps = []
@@ -260,17 +275,17 @@ def fit_second_integrator(runs):
 
         # skip the first cycle, which carries the release of the reset
         for n in range(1, x1.size):
-            rows.append([x1[n], x2[n], 1.0])
+            rows.append([x1[n], x2[n], 1.0, x2[n] ** 3])
             steps.append(x2[n + 1] - x2[n])
     rows = np.array(rows)
     steps = np.array(steps)
-    if np.linalg.matrix_rank(rows) < 3:
+    if np.linalg.matrix_rank(rows) < 4:
         raise MeasureError("the runs do not separate the second integrator's terms")
     terms, _, _, _ = np.linalg.lstsq(rows, steps, rcond=None)
-    gain, leak_term, constant = terms
+    gain, leak_term, constant, cubic = terms
     error = steps - rows @ terms
     return {"b2": gain, "leak2": checked_leak("leak2", 1 + leak_term), "offset2_v": constant,
-            "fit2_rms_v": float(np.sqrt(np.mean(error ** 2)))}
+            "cubic2_per_v2": cubic, "fit2_rms_v": float(np.sqrt(np.mean(error ** 2)))}
 
 
 def run_decks(decks, env, jobs=2):
@@ -368,32 +383,96 @@ def cmim_sigma(models_dir):
     return float(match.group(1))
 
 
-def loop_filter(header, netlist, run_dir, env, jobs=2):
-    """Fit both integrators and the adder from open-loop runs under the ideal loop's selects."""
+def run_key(header, netlist, decks):
+    """A digest of what the loop filter runs simulate, wherever a bench keeps its header and netlist.
+
+    Comment lines are left out, because signoff names the bench in the
+    netlist's first line. The simulator's own file is part of the digest.
+    """
+    digest = hashlib.sha256()
+    for path in (header, netlist):
+        lines = [line for line in Path(path).read_text().splitlines() if not line.startswith("*")]
+        digest.update("\n".join(lines).encode() + b"\0")
+    for text in decks:
+        digest.update(text.replace(str(header), "HEADER").replace(str(netlist), "NETLIST").encode() + b"\0")
+    for name in ("int2", "quantizer"):
+        digest.update((ROOT / "analog" / f"{name}.spice").read_bytes() + b"\0")
+    simulator = shutil.which("ngspice")
+    if simulator is None:
+        raise MeasureError("ngspice is not on the PATH")
+    status = Path(simulator).stat()
+    digest.update(f"{simulator} {status.st_size} {status.st_mtime_ns}".encode())
+    return digest.hexdigest()[:24]
+
+
+def read_shared_fit(path):
+    """A fit written by an earlier run of the same decks."""
+    try:
+        fit = json.loads(Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasureError(f"{path}: {error}") from error
+    missing = [name for name in FIT_FIELDS if name not in fit]
+    if missing:
+        raise MeasureError(f"{path}: no {', '.join(missing)}")
+    fit["thresholds"] = tuple(fit["thresholds"])
+    return fit
+
+
+FIT_FIELDS = ("polarity", "b1", "input_gain", "offset_v", "leak1", "fit_rms_v", "b2", "leak2", "offset2_v",
+              "cubic2_per_v2", "fit2_rms_v", "adder_scale_v", "adder_x1", "adder_x2", "adder_offset_v", "adder_fit_rms_v",
+              "thresholds", "retried_runs")
+
+
+def loop_filter(header, netlist, run_dir, env, jobs=3, shared=SHARED_RUNS):
+    """Fit both integrators and the adder from open-loop runs, two under the ideal loop's selects.
+
+    The runs are made once for a given header and netlist, in a folder under
+    shared; a bench that finds them made, or being made, takes that fit.
+    """
+    run_dir.mkdir(parents=True, exist_ok=True)
+    breakpoints = phases.breakpoint_times(phases.phase_edges(header, netlist, run_dir, env))
+    inputs = []
+    for vin in STEP_INPUTS:
+        _, counts = model.convert_dc(model.Parameters(), vin, STEP_CYCLES)
+        inputs.append((vin, model.dwa_masks(SWEEP_COUNTS if vin == 0.0 else counts)))
+    makes = [functools.partial(step_deck, header, netlist, vin, masks, breakpoints=breakpoints)
+             for vin, masks in inputs]
+    key = run_key(header, netlist, [make() for make in makes])
+    folder = Path(shared) / key
+    folder.mkdir(parents=True, exist_ok=True)
+    (run_dir / "loop_filter.txt").write_text(f"loop filter runs in {folder}\n")
+
+    # one bench runs the decks while the other waits for its fit
+    with open(folder / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if (folder / "fit.json").is_file():
+            print(f"model: loop filter fit taken from the runs in {folder}", file=sys.stderr)
+            return read_shared_fit(folder / "fit.json")
+        fit = run_loop_filter(inputs, makes, folder, env, jobs)
+        (folder / "fit.json").write_text(json.dumps(fit, indent=1) + "\n")
+    return fit
+
+
+def run_loop_filter(inputs, makes, folder, env, jobs):
     runs = []
     decks = []
-    breakpoints = phases.breakpoint_times(phases.phase_edges(header, netlist, run_dir, env))
-    for index, vin in enumerate(STEP_INPUTS):
-        _, counts = model.convert_dc(model.Parameters(), vin, STEP_CYCLES)
-        masks = model.dwa_masks(counts)
-        folder = run_dir / f"loop_{index}"
-        decks.append((folder, functools.partial(step_deck, header, netlist, vin, masks,
-                                                breakpoints=breakpoints)))
-        runs.append((vin, masks, folder))
-    print(f"model: loop filter, {len(decks)} runs of {STEP_CYCLES} cycles", file=sys.stderr)
+    for index, ((vin, masks), make) in enumerate(zip(inputs, makes)):
+        decks.append((folder / f"loop_{index}", make))
+        runs.append((vin, masks, folder / f"loop_{index}"))
+    print(f"model: loop filter, {len(decks)} runs of {STEP_CYCLES} cycles in {folder}", file=sys.stderr)
     retried = run_decks(decks, env, jobs)
 
-    states = [phase2_ends(folder / "steps.txt", STEP_CYCLES) for _, _, folder in runs]
-    settled = [phase1_ends(folder / "steps.txt", STEP_CYCLES) for _, _, folder in runs]
+    states = [phase2_ends(run / "steps.txt", STEP_CYCLES) for _, _, run in runs]
+    settled = [phase1_ends(run / "steps.txt", STEP_CYCLES) for _, _, run in runs]
     fit = fit_first_integrator([(vin, masks, x1) for (vin, masks, _), (x1, _, _) in zip(runs, states)])
     sign = fit["polarity"]
     fit.update(fit_second_integrator([(sign * sampled, sign * x2)
                                       for (sampled, _), (_, x2, _) in zip(settled, states)]))
     fit.update(fit_adder([(vin, sign * x1, sign * x2, y) for (vin, _, _), (x1, x2, y) in zip(runs, states)]))
-    taps = np.mean([read_taps(folder / "taps.txt") for _, _, folder in runs], axis=0)
-    fit["thresholds"] = tuple((taps - fit["adder_offset_v"]) / fit["adder_scale_v"])
+    taps = np.mean([read_taps(run / "taps.txt") for _, _, run in runs], axis=0)
+    fit["thresholds"] = tuple(float(value) for value in (taps - fit["adder_offset_v"]) / fit["adder_scale_v"])
     fit["retried_runs"] = retried
-    return fit
+    return {name: (float(value) if isinstance(value, (float, np.floating)) else value) for name, value in fit.items()}
 
 
 def parameters(fit, noise=None, unit_sigma=0.0, seed=model.MISMATCH_SEED):

@@ -48,7 +48,7 @@ def test_first_integrator_fit_needs_two_inputs():
         bench.fit_first_integrator([(vin, masks, x1[:-1])])
 
 
-def second_integrator_runs(b2, leak, offset, seed=5, start=0.0):
+def second_integrator_runs(b2, leak, offset, seed=5, start=0.0, cubic=0.0):
     """Sampled x1 of 24 cycles and x2 before the first cycle and after each."""
     rng = np.random.default_rng(seed)
     runs = []
@@ -56,7 +56,7 @@ def second_integrator_runs(b2, leak, offset, seed=5, start=0.0):
         x1 = rng.uniform(-0.1, 0.1, 24)
         x2 = [start]
         for value in x1:
-            x2.append(leak * x2[-1] + b2 * value + offset)
+            x2.append(leak * x2[-1] + cubic * x2[-1] ** 3 + b2 * value + offset)
         runs.append((x1, np.array(x2)))
     return runs
 
@@ -69,6 +69,15 @@ def test_second_integrator_fit_recovers_known_values():
     fit = bench.fit_second_integrator(second_integrator_runs(0.99, 0.999, -3e-4))
     assert fit["b2"] == pytest.approx(0.99, rel=1e-9)
     assert fit["offset2_v"] == pytest.approx(-3e-4, rel=1e-6)
+    assert abs(fit["cubic2_per_v2"]) < 1e-6
+
+
+def test_second_integrator_fit_keeps_a_compression_out_of_the_leak():
+    fit = bench.fit_second_integrator(second_integrator_runs(1.0, 0.99995, 0.0, start=0.5, cubic=3e-4))
+    assert fit["leak2"] == pytest.approx(0.99995, abs=1e-9)
+    assert fit["cubic2_per_v2"] == pytest.approx(3e-4, rel=1e-6)
+    fit = bench.fit_second_integrator(second_integrator_runs(1.0, 0.99995, 0.0, start=0.5, cubic=-3e-4))
+    assert fit["cubic2_per_v2"] == pytest.approx(-3e-4, rel=1e-6)
 
 
 def test_second_integrator_fit_needs_the_sampled_x1_of_every_cycle():
@@ -245,3 +254,67 @@ def test_a_leak_above_one_fails_the_first_integrator_fit():
     with pytest.raises(MeasureError, match="leak1"):
         bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 1.002))
     assert bench.fit_first_integrator(first_integrator_runs(0.5, 1.0, 0.0, 0.998))["leak1"] == pytest.approx(0.998)
+
+
+def bench_inputs(folder, first_line):
+    folder.mkdir(parents=True)
+    (folder / "header.spice").write_text("* tt\n.temp 27\n")
+    (folder / "cells.spice").write_text(f"* {first_line}\n.subckt bias a b\nr1 a b 1k\n.ends bias\n")
+    return folder / "header.spice", folder / "cells.spice"
+
+
+def test_run_key_follows_the_circuit_not_the_folder(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n")["PATH"])
+    decks = lambda header, netlist: [f".include {header}\n.include {netlist}\nvin a 0 0.8\n"]
+    header, netlist = bench_inputs(tmp_path / "convert", "The cells of bench convert")
+    other_header, other_netlist = bench_inputs(tmp_path / "model", "The cells of bench model")
+    key = bench.run_key(header, netlist, decks(header, netlist))
+    assert bench.run_key(other_header, other_netlist, decks(other_header, other_netlist)) == key
+    other_netlist.write_text(other_netlist.read_text().replace("1k", "2k"))
+    assert bench.run_key(other_header, other_netlist, decks(other_header, other_netlist)) != key
+    assert bench.run_key(header, netlist, [decks(header, netlist)[0].replace("0.8", "0.0")]) != key
+
+
+def test_two_benches_share_one_set_of_loop_filter_runs(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", fake_ngspice(tmp_path, "exit 0\n")["PATH"])
+    monkeypatch.setattr(bench.phases, "phase_edges", lambda *args: {})
+    monkeypatch.setattr(bench.phases, "breakpoint_times", lambda edges: [])
+    made = []
+
+    def run_loop_filter(inputs, makes, folder, env, jobs):
+        made.append(folder)
+        fit = {name: 0.5 for name in bench.FIT_FIELDS}
+        fit.update(thresholds=(-0.1, 0.1), retried_runs=0)
+        return fit
+
+    monkeypatch.setattr(bench, "run_loop_filter", run_loop_filter)
+    fits = []
+    for name in ("convert", "model"):
+        header, netlist = bench_inputs(tmp_path / name, f"The cells of bench {name}")
+        fits.append(bench.loop_filter(header, netlist, tmp_path / name / "run", {}, shared=tmp_path / "shared"))
+        assert "loop filter runs in" in (tmp_path / name / "run" / "loop_filter.txt").read_text()
+    assert len(made) == 1
+    assert fits[0] == fits[1]
+    assert fits[1]["thresholds"] == (-0.1, 0.1)
+
+
+def test_a_garbled_shared_fit_fails(tmp_path):
+    path = tmp_path / "fit.json"
+    path.write_text('{"b1": 0.5}\n')
+    with pytest.raises(MeasureError, match="no polarity"):
+        bench.read_shared_fit(path)
+    path.write_text("{")
+    with pytest.raises(MeasureError):
+        bench.read_shared_fit(path)
+    with pytest.raises(MeasureError):
+        bench.read_shared_fit(tmp_path / "missing.json")
+
+
+def test_sweep_counts_swing_x2_past_the_loops_own():
+    x1, x2 = [0.0], [0.0]
+    for level in bench.dac_levels(model.dwa_masks(bench.SWEEP_COUNTS)):
+        x2.append(x2[-1] + x1[-1])
+        x1.append(x1[-1] - 0.5 * level)
+    assert len(bench.SWEEP_COUNTS) == bench.STEP_CYCLES
+    assert max(abs(value) for value in x1) < 0.25
+    assert max(x2) > 0.5 and min(x2) < -0.4
