@@ -43,8 +43,8 @@ xm21 p2b p2 vssa vssa sg13_hv_nmos w=4.5u l=0.45u
 xm22 p2b p2 vdda vdda sg13_hv_pmos w=12u l=0.4u
 xm23 p2d p2b vssa vssa sg13_hv_nmos w=6u l=0.45u
 xm24 p2d p2b vdda vdda sg13_hv_pmos w=15u l=0.4u
-xm25 p2db p2d vssa vssa sg13_hv_nmos w=7.5u l=0.45u
-xm26 p2db p2d vdda vdda sg13_hv_pmos w=18u l=0.4u
+xm25 p2db p2d vssa vssa sg13_hv_nmos w=2.5u l=0.45u           ; left as first cut: three times as wide, its rise kicked rst 0.32 V past VDDA at ff_cold
+xm26 p2db p2d vdda vdda sg13_hv_pmos w=6u l=0.4u
 
 * Delay the enables
 * fb1 and fb2 are slow copies of p1db and p2db, and they set the gap from the fall of one
