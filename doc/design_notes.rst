@@ -740,6 +740,15 @@ Second integrator's leak on the extracted int1
    0.46 mV that the shared phi1 lines had caused fell to -0.03 mV. The
    phase_gen bench now loads each line with the extracted wiring.
 
+   The p2db driver kept its first size. Three times as wide, its rise kicked
+   rst 0.32 V above VDDA at ff_cold in the start-up bench (0.30 V at tt)
+   through the 17 fF between the two tracks in int1, and the start-up
+   excursion row failed. At its first size the kick is 0.20 V, and the model
+   bench still read leak2 0.99995 at tt and ff_cold. In that ff_cold run the
+   0 V loop-filter run stopped at 152.5 ns, in the first strobe after the
+   supply ramp (a timestep too small at vrefp), and ran through when run
+   again under trapezoidal integration; the fit counts it in retried_runs.
+
 DWA tests beside the loop
    The model's DWA tests checked ``dwa_masks()``, while the loop kept a
    pointer of its own, so a pointer kept modulo 8 in the loop still passed
