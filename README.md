@@ -123,16 +123,17 @@ gives every row with its margin, and its plots.
 |---|---|---|---|---|---|---|
 | SNDR, precise / fast (dB) | at least 78 at ss_hot | 86.95 / 81.55 | 88.71 / 82.81 | 83.84 / 80.73 | 87.42 / 81.68 | model, extracted int1 |
 | Second integrator leak2, fitted | below 1, the fit's own check | 0.99995 | 0.99994 | 0.99994 | 0.99995 | extracted int1 |
-| Start-up common mode at the first I0 strobe, x1 / x2 (mV) | at most 100 | 20.9 / 35.0 | 6.9 / 8.1 | 24.0 / 25.9 | 17.9 / 44.1 | extracted int1, 1 us ramp |
-| Start-up excursion beyond the rails (V) | at most 0.3 | 0.268 | 0.234 | 0.238 | 0.276 | extracted int1 |
-| VDDA / VCM current while held (uA) | | 407 / 0.012 | 322 / 0.014 | 400 / 0.021 | 419 / 0.008 | extracted int1 |
+| Start-up common mode at the first I0 strobe, x1 / x2 (mV) | at most 100 | 23.6 / 39.2 | 10.6 / 11.3 | 26.6 / 29.1 | 22.3 / 53.8 | extracted int1, 1 us ramp |
+| Start-up excursion beyond the rails (V) | at most 0.3 | 0.268 | 0.267 | 0.243 | 0.278 | extracted int1 |
+| VDDA / VCM current while held (uA) | | 413 / 0.010 | 326 / 0.014 | 405 / 0.019 | 425 / 0.006 | extracted int1 |
 | OTA phase margin, differential / common mode (deg) | at least 55 / 45 | 66.5 / 67.8 | 69.6 / 71.0 | 68.7 / 68.9 | 66.5 / 66.9 | extracted OTA, bias cell |
 | First integrator settling (ns) | at most 60 | | | 39.8 | | extracted int1, bias cell |
 | Overrange +1.3 V then 0 V: codes, recovery (% FS), excursion (V) | 312,312 min, 0.01, 0.3 | | | | 320,320 and 160,146, 0.0087, 0.279 | schematic, commit 5ce7ca1 |
 
 The SNDR and leak2 figures are `signoff sim ... model` runs of commit
-eb4c15c on the extracted int1; the start-up, margin and settling figures are
-`signoff sim` runs on the extracted int1 of commit 71574cd to e5290ba. The
+eb4c15c on the extracted int1, the start-up figures `signoff sim ... startup`
+runs of the phase generator of commit 3be4197, and the margin and settling
+figures `signoff sim` runs on the extracted int1 of commit 71574cd to e5290ba. The
 overrange figures are from the side-by-side record in
 `doc/recorded_runs.rst`.
 
