@@ -231,18 +231,21 @@ def results(run_dir, inputs, cycles):
     return codes[:len(inputs)]
 
 
-def select_edges(run_dir):
-    """Edges of the latched selects while phi2 or phi2d is high.
+def select_edges(run_dir, start_s=FIRST_EDGE_NS * 1e-9):
+    """Edges of the latched selects while phi2 or phi2d is high, from the first CLK rise.
 
     A bridge reads a node between its thresholds as unknown, so each node
-    keeps its last known level until it settles on the other.
+    keeps its last known level until it settles on the other. Before CLK
+    starts there are no phases: during the supply ramp the bridges compare
+    the rising nodes with thresholds of the final VDDA, and an idle phase
+    generator's p2d can read high there.
     """
     names = SELECT_NAMES + ["phase2", "phase2d"]
     rows = read_eprint(run_dir / "select.txt", names)
     known = {name: None for name in names}
     edges = 0
-    for _, states in rows:
-        in_phase2 = known["phase2"] == 1 or known["phase2d"] == 1
+    for time, states in rows:
+        in_phase2 = time >= start_s and (known["phase2"] == 1 or known["phase2d"] == 1)
         for name in SELECT_NAMES:
             level = states[name]
             if level is not None and known[name] is not None and level != known[name] and in_phase2:

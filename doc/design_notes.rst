@@ -160,6 +160,15 @@ Overrange
    (it dips by the same amount in range). A reset on a stuck code was not
    used, because the code is 7 in 13 of 14 cycles at +0.98 V.
 
+Select edges during the supply ramp
+   The convert bench at tt on commit eb4c15c counted 7 select edges in phi2,
+   all at 60.5 ns in the -0.8 V transient, one on each latch, while VDDA was
+   still ramping and 0.44 us before CLK started. The bridges compare each
+   node with thresholds of the final VDDA, and the idle phase generator's p2d
+   read high as it rose with the supply. No phase runs then, so the count now
+   starts at the first CLK rise. Every edge after it is counted as before, and
+   the same run then gives 0.
+
 Select latch node past the rails, drawn
    In the sign-off run of commit e5290ba, the +1.3 V overrange transient on
    the extracted int1 put the select latch node hb3 of int1_switches 0.40 V

@@ -78,7 +78,7 @@ def test_select_edges_counts_only_phase2(tmp_path):
     path = tmp_path / "select.txt"
     path.write_text("\n".join(rows) + "\n")
     assert len(read_eprint(path, names)) == 8
-    assert convert.select_edges(tmp_path) == 3
+    assert convert.select_edges(tmp_path, start_s=0.0) == 3
 
 
 def test_power_from_currents(tmp_path):
@@ -108,7 +108,22 @@ def test_select_edges_reads_through_unknown(tmp_path):
         "5e-9 " + " ".join(["0s"] + ["0s"] * 6) + " 0s 0s",    # no edge, and in phi1
     ]
     (tmp_path / "select.txt").write_text("\n".join(rows) + "\n")
-    assert convert.select_edges(tmp_path) == 1
+    assert convert.select_edges(tmp_path, start_s=0.0) == 1
+
+
+def test_select_edges_count_from_the_first_clock_rise(tmp_path):
+    convert = load_convert()
+    rows = [
+        "0.0 " + " ".join(["0s"] * 7) + " 0s 1s",
+        "6e-8 " + " ".join(["1s"] * 7) + " 0s 1s",                 # supply ramp: not counted
+        "6.1e-7 " + " ".join(["0s"] * 7) + " 0s 1s",               # after CLK starts: seven edges
+        "6.2e-7 " + " ".join(["0s"] * 7) + " 0s 0s",
+    ]
+    (tmp_path / "select.txt").write_text("\n".join(rows) + "\n")
+    assert convert.FIRST_EDGE_NS == 500.0
+    assert convert.select_edges(tmp_path) == 7
+    assert convert.select_edges(tmp_path, start_s=0.0) == 14
+    assert convert.select_edges(tmp_path, start_s=1e-6) == 0
 
 
 def test_hold_error_from_a_known_drift(tmp_path):
