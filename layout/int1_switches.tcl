@@ -233,7 +233,39 @@ foreach net $ports {
     if {![dict exists $pins $net]} {placeNear $net [centre $net]}
 }
 
-# Route the nets that reach several levels through their own columns
+# Place the select latches' columns apart
+# The latch inverter is of minimum size. With its input and select columns 0.6 and
+# 0.7 um from its output's, a select edge lifted hb 0.40 V past VDDA at ff_cold, so
+# lat and hb sit 1.2 um either side of the select pin. The lat tracks then still
+# lie between the p1 and p1b tracks, which run the width of the cell.
+set latchSpacing 1.2
+for {set unit 0} {$unit < 7} {incr unit} {
+    set axis [dict get $pins sel$unit]
+    set hb [expr {$axis + $latchSpacing}]
+    foreach {net x} [list lat$unit [expr {$axis - $latchSpacing}] hb$unit $hb] {
+        set x [snap $x]
+        if {[conflicts $x [lowest $net] [highest $net]]} {error "no column for $net at $x"}
+        lappend columns [list $net $x [lowest $net] [highest $net] free]
+    }
+
+    # Keep hold as far from hb, as near its loads as the other columns allow
+    set net hold$unit
+    set preferred [expr {round([centre $net] / 0.3) * 0.3}]
+    set placed 0
+    for {set step 0} {$step < 40 && !$placed} {incr step} {
+        foreach sign {1 -1} {
+            set x [snap [expr {$preferred + $sign * $step * 0.3}]]
+            if {abs($x - $hb) >= $latchSpacing && ![conflicts $x [lowest $net] [highest $net]]} {
+                lappend columns [list $net $x [lowest $net] [highest $net] free]
+                set placed 1
+                break
+            }
+        }
+    }
+    if {!$placed} {error "no column for $net"}
+}
+
+# Route the other nets that reach several levels through their own columns
 routeColumns 0.3 400 0.0
 
 # Assign channel tracks by the left-edge rule
