@@ -164,10 +164,93 @@ Select latch node past the rails, drawn
    In the sign-off run of commit e5290ba, the +1.3 V overrange transient on
    the extracted int1 put the select latch node hb3 of int1_switches 0.40 V
    past the rails at ff_cold and 0.34 V at ss_hot, over the 0.3 V of the
-   overrange_excursion row. The same transient on the schematic stayed within
-   0.28 V, so the kick comes through the drawn coupling of that node, which a
-   minimum inverter drives. It is not mended yet, and the row stands in
-   ``signoff/pending``.
+   overrange_excursion row, while the schematic stayed within 0.28 V. That
+   run's own overrange decks, run again by hand with every node saved, place
+   the peak at 1.334 us (ff_cold), in phi1, where the selects of all seven
+   units rise together for the first time after reset. sel3 rises in about
+   0.15 ns, faster than the minimum inverter xla3/xlap3 turns over, and hb3,
+   still high, was lifted to 4.00 V before it fell. The router had placed the
+   column of hb3 0.6 um from the column of lat3 and 0.7 um from the select pin
+   sel3, over the 43 um between the channels, so the extracted hb3 took
+   8.1 fF from lat3 and 5.6 fF from sel3. Units 1 and 6 had the same
+   arrangement (8.2 fF from lat), and their hb nodes came next (0.37 and
+   0.34 V at ff_cold). In units 2 and 4, hb took 1.0 and 1.8 fF from lat.
+
+   Each unit's lat column now sits 1.2 um left of its select pin and its hb
+   column 1.2 um right, and the hold column keeps at least 1.2 um from hb.
+   Every hb takes 1.1 fF from its lat and 2.5 fF from its select. A first
+   placement with hb on the left moved the lat tracks out from between the
+   p1 and p1b tracks, which run the width of the cell. p1b then took 73
+   instead of 52 fF from p1 and rose 0.30 V past VDDA at ff_cold at every
+   phi1 edge, so the lat tracks must stay where they separate the two.
+
+   The figures below come from the sign-off run's overrange decks for
+   ff_cold and ss_hot, once as they were and once with int1 extracted from
+   commit 23eb30f by ``signoff extract``. Each excursion is the largest of
+   the node after the supply ramp.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Node
+        - ff_cold, before (V)
+        - ff_cold, after (V)
+        - ss_hot, before (V)
+        - ss_hot, after (V)
+      * - hb3 (above VDDA)
+        - 0.398
+        - 0.142
+        - 0.336
+        - 0.118
+      * - hb1
+        - 0.373
+        - 0.153
+        - 0.312
+        - 0.121
+      * - hb6
+        - 0.344
+        - 0.130
+        - 0.297
+        - 0.108
+      * - hb2
+        - 0.329
+        - 0.152
+        - 0.266
+        - 0.126
+      * - hb5
+        - 0.317
+        - 0.144
+        - 0.258
+        - 0.119
+      * - hb0
+        - 0.314
+        - 0.139
+        - 0.265
+        - 0.115
+      * - hb4
+        - 0.248
+        - 0.149
+        - 0.202
+        - 0.123
+      * - Largest of any node
+        - 0.398 (hb3)
+        - 0.295 (sel4)
+        - 0.336 (hb3)
+        - 0.247 (xlclk.x)
+
+   Both corners give the code 320,320 for +1.3 V before and after. The 0 V
+   conversion after it gives 160,435 and 160,437 at ff_cold, and 160,408 and
+   160,409 at ss_hot. The level shifters' inner nodes (xlclk.x, xlrst.x,
+   xlcmrst.x and xlsel0.x to xlsel6.x) dip 0.26 to 0.28 V below ground at
+   ff_cold, as on the schematic, and are unchanged within 10 mV. The select
+   lines sel0, sel2, sel3 and sel4 rise 0.26 to 0.30 V past VDDA at ff_cold
+   when a neighbouring select rises, against 0.22 to 0.27 V before, and lat3
+   and lat4 follow them through the open latch to 0.26 V. Each select takes
+   15 to 17 fF from the next one in int1's own select tracks, and it lost 3
+   to 6 fF of its load to hb and hold of its own unit, which stay still at
+   that edge, so the same kick now lifts it further. Spacing or shielding
+   the select tracks in int1 would mend that, and it is not made yet. At
+   ss_hot no node goes more than 0.25 V past a rail.
 
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's
