@@ -168,7 +168,7 @@ Select latch node past the rails, drawn
    run's own overrange decks, run again by hand with every node saved, place
    the peak at 1.334 us (ff_cold), in phi1, where the selects of all seven
    units rise together for the first time after reset. sel3 rises in about
-   0.15 ns, faster than the minimum inverter xla3/xlap3 turns over, and hb3,
+   0.2 ns, faster than the minimum inverter xla3/xlap3 turns over, and hb3,
    still high, was lifted to 4.00 V before it fell. The router had placed the
    column of hb3 0.6 um from the column of lat3 and 0.7 um from the select pin
    sel3, over the 43 um between the channels, so the extracted hb3 took
@@ -240,7 +240,12 @@ Select latch node past the rails, drawn
 
    Both corners give the code 320,320 for +1.3 V before and after. The 0 V
    conversion after it gives 160,435 and 160,437 at ff_cold, and 160,408 and
-   160,409 at ss_hot. The level shifters' inner nodes (xlclk.x, xlrst.x,
+   160,409 at ss_hot. At ff_cold, 0 V converted alone on the mended int1 also
+   gives 160,437, so the recovery is 0 % FS. At ss_hot the conversion alone
+   was not run again, and against the sign-off run's 160,408 the recovery is
+   0.0003 % FS. The start-up bench on the mended int1 at ff_cold gives the
+   same excursion as before, 0.278 V on xlrst.x, and the settling row of
+   ``signoff/int1.toml`` moves by at most 0.02 ns. The level shifters' inner nodes (xlclk.x, xlrst.x,
    xlcmrst.x and xlsel0.x to xlsel6.x) dip 0.26 to 0.28 V below ground at
    ff_cold, as on the schematic, and are unchanged within 10 mV. The select
    lines sel0, sel2, sel3 and sel4 rise 0.26 to 0.30 V past VDDA at ff_cold
