@@ -245,17 +245,27 @@ Select latch node past the rails, drawn
    was not run again, and against the sign-off run's 160,408 the recovery is
    0.0003 % FS. The start-up bench on the mended int1 at ff_cold gives the
    same excursion as before, 0.278 V on xlrst.x, and the settling row of
-   ``signoff/int1.toml`` moves by at most 0.02 ns. The level shifters' inner nodes (xlclk.x, xlrst.x,
-   xlcmrst.x and xlsel0.x to xlsel6.x) dip 0.26 to 0.28 V below ground at
-   ff_cold, as on the schematic, and are unchanged within 10 mV. The select
-   lines sel0, sel2, sel3 and sel4 rise 0.26 to 0.30 V past VDDA at ff_cold
-   when a neighbouring select rises, against 0.22 to 0.27 V before, and lat3
-   and lat4 follow them through the open latch to 0.26 V. Each select takes
-   15 to 17 fF from the next one in int1's own select tracks, and it lost 3
-   to 6 fF of its load to hb and hold of its own unit, which stay still at
-   that edge, so the same kick now lifts it further. Spacing or shielding
-   the select tracks in int1 would mend that, and it is not made yet. At
-   ss_hot no node goes more than 0.25 V past a rail.
+   ``signoff/int1.toml`` moves by at most 0.02 ns.
+
+   The level shifters' inner nodes (xlclk.x, xlrst.x, xlcmrst.x and xlsel0.x
+   to xlsel6.x) dip 0.26 to 0.28 V below ground at ff_cold, as on the
+   schematic, and are unchanged within 10 mV. The select lines sel0, sel2,
+   sel3 and sel4 rise 0.26 to 0.30 V past VDDA at ff_cold when a
+   neighbouring select rises, against 0.22 to 0.27 V before, and lat3 and
+   lat4 follow them through the open latch to 0.26 V. Each select takes 15
+   to 17 fF from the next one in int1's own select tracks, and it lost 3 to
+   6 fF of its load to hb and hold of its own unit, which stay still at that
+   edge, so the same kick now lifts it further. Spacing or shielding the
+   select tracks in int1 would mend that, and it is not made yet. At ss_hot
+   no node goes more than 0.25 V past a rail.
+
+   The sign-off run had also made the overrange transient at tt, whose
+   figures its bench left unprinted when another of its runs failed. There
+   hb3 reached 0.380 V before, and every hb stays within 0.150 V on the
+   mended int1. The largest excursion at tt is then 0.284 V on xlrst.x, as
+   before, the selects rise up to 0.274 V past VDDA (0.244 V before), and
+   the 0 V conversion gives 160,419 against 160,417 alone in the sign-off run
+   (0.0006 % FS).
 
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's
