@@ -259,13 +259,15 @@ Select latch node past the rails, drawn
    select tracks in int1 would mend that, and it is not made yet. At ss_hot
    no node goes more than 0.25 V past a rail.
 
-   The sign-off run had also made the overrange transient at tt, whose
-   figures its bench left unprinted when another of its runs failed. There
-   hb3 reached 0.380 V before, and every hb stays within 0.150 V on the
-   mended int1. The largest excursion at tt is then 0.284 V on xlrst.x, as
-   before, the selects rise up to 0.274 V past VDDA (0.244 V before), and
-   the 0 V conversion gives 160,419 against 160,417 alone in the sign-off run
-   (0.0006 % FS).
+   The sign-off run had also made the overrange transient at tt and
+   ss_cold, whose figures its bench left unprinted when another of its runs
+   failed. There hb3 reached 0.380 V (tt) and 0.335 V (ss_cold) before, and
+   every hb stays within 0.150 V on the mended int1. The largest excursion
+   at tt is then 0.284 V on xlrst.x, as before, the selects rise up to
+   0.274 V past VDDA (0.244 V before), and the 0 V conversion gives 160,419
+   against 160,417 alone in the sign-off run (0.0006 % FS). At ss_cold the
+   largest is 0.252 V on xlsel6.x, and the 0 V conversion gives 160,382, as
+   alone in the sign-off run.
 
 Adder plates below ground at start-up
    With CLK running during the 100 ns supply ramp, the first integrator's

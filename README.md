@@ -128,7 +128,7 @@ gives every row with its margin, and its plots.
 | OTA phase margin, differential / common mode (deg) | at least 55 / 45 | 66.5 / 67.8 | 69.6 / 71.0 | 68.7 / 68.9 | 66.5 / 66.9 | extracted OTA, bias cell |
 | First integrator settling (ns) | at most 60 | | | 39.8 | | extracted int1, bias cell |
 | Overrange +1.3 V then 0 V: codes, recovery (% FS), excursion (V) | 312,312 min, 0.01, 0.3 | | | | 320,320 and 160,146, 0.0087, 0.279 | schematic, commit 5ce7ca1 |
-| Overrange +1.3 V then 0 V: codes, excursion (V) | 312,312 min, 0.3 | 320,320 and 160,419, 0.284 | | 320,320 and 160,409, 0.247 | 320,320 and 160,437, 0.295 | extracted int1, commit 23eb30f |
+| Overrange +1.3 V then 0 V: codes, excursion (V) | 312,312 min, 0.3 | 320,320 and 160,419, 0.284 | 320,320 and 160,382, 0.252 | 320,320 and 160,409, 0.247 | 320,320 and 160,437, 0.295 | extracted int1, commit 23eb30f |
 
 The SNDR figures are `signoff sim ... model --schematic` runs of commit
 e5290ba (ss_hot and tt of 5f4a17b's circuit with the same noise deck fixes
