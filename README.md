@@ -157,7 +157,7 @@ the rails, drawn".
 | Drawn int1 settling, its own configuration (ns) | at most 60 | 47.9 (tt), 51.67 (ss_hot), 47.47 (ff_cold) | extracted int1 |
 
 Bias start-up reads 0 because every bias current is within 5 % of its final
-value when the ramp ends. The drawn int1 is 134,120 um2 on the present tree
+value when the ramp ends. The drawn int1 is 132,420 um2 on the present tree
 (126,110 um2 at 7b4f7d7) and passes the kit's
 KLayout DRC deck with no error and LVS with a match, as do its four cells.
 The logic's power is the flow's vectorless estimate at its typical corner and
@@ -264,7 +264,7 @@ stubs of int1 (caught by LVS).
 ## The drawn first integrator
 
 Magic Tcl scripts in `layout/` draw the four blocks of int1 and place and
-route them into int1 (134,120 um2), which is checked and extracted as one
+route them into int1 (132,420 um2), which is checked and extracted as one
 cell. The 14 unit
 caps sit in one common-centroid row inside a ring of dummies, the OTA's input
 pair, sinks, sources and injectors run ABBA with end dummies, and each
