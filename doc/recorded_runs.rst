@@ -10,6 +10,86 @@ measured side by side in one run.
 Whole converter in CI
 ---------------------
 
+One run of ``.ci/run`` on a clean clone of commit c42f9ca, with an empty HOME,
+``../shared`` read-only beside the clone and no other job on the 8-core
+machine. It ended SIGNOFF PASS for int1 and nowel_tally (37 of 37 rows, 3 of 3
+faults caught) with exit status 0, in 4,560 s of wall time, and its process
+tree took 29,899 s of user and 108 s of system CPU (``/usr/bin/time`` around
+``.ci/run``). The tests took 72 s, the int1 sign-off about 140 s, the
+nowel_tally rows 4,044 s and its faults 294 s. That is over the 60 minutes
+that CI must stay within, and a 2-core machine would need about 4.2 hours
+for the same CPU time. The convert bench alone took 23,887 s of it: at each
+corner the three fast conversions, the +1.3 V then 0 V pair and the three
+loop-filter runs, which the model bench at that corner then took as they
+were. Its transients all ran through under the first setting, with no select
+edge in phi2 and no disagreement, and every overrange transient gave 320,320
+and then the 0 V code of its corner exactly.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Code at -0.8 V
+     - Code at 0 V
+     - Code at +0.8 V
+     - Model's codes
+     - code_error_pct
+     - model_error_pct
+     - residual_pct
+     - power_mw
+     - Overrange excursion (V)
+     - Convert CPU
+   * - tt
+     - 31,941
+     - 160,316
+     - 288,685
+     - 31,944, 160,295, 288,646
+     - 0.12394
+     - 0.01218
+     - 0.00062
+     - 2.4409
+     - 0.283 (xlsel0.x)
+     - 5,929 s
+   * - ss_cold
+     - 31,953
+     - 160,295
+     - 288,631
+     - 31,957, 160,279, 288,598
+     - 0.10708
+     - 0.01030
+     - 0.00062
+     - 1.6777
+     - 0.271 (cmrstb)
+     - 6,016 s
+   * - ss_hot
+     - 31,988
+     - 160,315
+     - 288,632
+     - 32,005, 160,308, 288,608
+     - 0.10739
+     - 0.00749
+     - 0.00104
+     - 2.1451
+     - 0.260 (sel4)
+     - 5,877 s
+   * - ff_cold
+     - 31,870
+     - 160,341
+     - 288,806
+     - 31,882, 160,324, 288,769
+     - 0.16171
+     - 0.01155
+     - 0.00062
+     - 2.8148
+     - 0.295 (sel4)
+     - 6,065 s
+
+Largest device voltage in the overrange transients: 3.685, 3.408, 3.378 and
+3.995 V, on the level shifters' output nmos (xlsel3.xmn3, xlsel4.xmn3).
+
+Whole converter in CI, commit 7b4f7d7
+-------------------------------------
+
 The convert bench in one run of ``.ci/run`` on a clean clone of commit
 7b4f7d7 (2,692 s on 8 cores, with no other job on the machine): fast
 conversions of -0.8, 0 and +0.8 V, one transient each, with the extracted

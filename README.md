@@ -78,67 +78,55 @@ the last integration cycle, and BUSY falls at that rise.
 ## Results
 
 The first table comes from one run of `.ci/run` on a clean clone of commit
-7b4f7d7 with the installed ngspice 45 (2,692 s on 8 cores, with no other job
-on the machine). The circuit has changed since (power-up hold, limiters
-across Cf1 and Cf2, the adder's x2 plates on p2d, the OTA's zero resistors,
-the phase generator's stack-node hold, int1's bias tracks), and the benches
-now take their bias from the bias cell, so those figures are not yet those of
-the present tree; the second table gives the present tree's own runs. "Extracted" means that the bench simulated the drawn int1
-(or, for the OTA's loop, the drawn OTA, cmfb, int1_switches and int1_caps)
-after Magic's capacitance extraction, with every other block as a schematic
-with estimated wire loads.
-"Model" means the behavioural model of `nowel_tally/model.py` with the
-parameters that the model bench fitted at that corner in the same run, on the
-extracted int1; its noise terms are estimates from .noise runs and from kT/C. `doc/datasheet.rst`
-gives every row with its margin, and its plots.
+c42f9ca with the installed ngspice 45, with an empty HOME and nothing else
+running on the 8-core machine. It ended SIGNOFF PASS for int1 and for
+nowel_tally in 4,560 s, over the 60 minutes that CI aims to stay within, and
+took 29,899 s of user CPU (`doc/recorded_runs.rst`, "Whole converter in CI").
+"Extracted" means that the bench simulated the drawn int1 (or, for the OTA's
+loop, the drawn OTA, cmfb, int1_switches and int1_caps) after Magic's
+capacitance extraction, with every other block as a schematic with estimated
+wire loads. "Model" means the behavioural model of `nowel_tally/model.py` with
+the parameters that the model bench fitted at that corner in the same run, on
+the extracted int1; its noise terms are estimates from .noise runs and from
+kT/C. `doc/datasheet.rst` gives every row with its margin, and its plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| SNDR, precise (dB) | at least 78 at ss_hot | 88.90 | 90.57 | 88.88 | 89.13 | model |
-| SNDR, fast (dB), stretch | at least 74 | 82.38 | 83.50 | 81.80 | 82.56 | model |
-| SNDR, precise (dB), stretch | at least 84 | 88.90 | 90.57 | 88.88 | 89.13 | model |
-| SNDR without DWA, precise / fast (dB) | | 70.09 / 69.88 | 70.24 / 70.04 | 70.25 / 69.99 | 69.92 / 69.78 | model |
-| Model against transistor codes, fast (% FS) | at most 0.05 | 0.0128 | 0.0091 | 0.0100 | 0.0187 | model and extracted int1 |
-| Code error, fast, -0.8/0/+0.8 V (% FS) | at most 1 | 0.102 | 0.087 | 0.081 | 0.137 | extracted int1 |
-| Residual from best-fit line (% FS) | at most 0.05 | 0.0018 | 0.0007 | 0.0015 | 0.0020 | extracted int1 |
-| Power, all supplies and references (mW) | at most 4.0 | 2.49 | | | | extracted int1 |
+| SNDR, precise (dB) | at least 78 at ss_hot | 86.94 | 88.71 | 83.84 | 87.43 | model |
+| SNDR, fast (dB), stretch | at least 74 | 81.53 | 82.88 | 80.74 | 81.66 | model |
+| SNDR, precise (dB), stretch | at least 84 | 86.94 | 88.71 | 83.84 (missed) | 87.43 | model |
+| SNDR without DWA, precise / fast (dB) | | 70.06 / 69.69 | 70.24 / 69.96 | 70.13 / 69.80 | 69.87 / 69.59 | model |
+| Second integrator leak2, fitted | below 1, the fit's own check | 0.99995 | 0.99993 | 0.99993 | 0.99995 | extracted int1 |
+| Model against transistor codes, fast (% FS) | at most 0.05 | 0.0122 | 0.0103 | 0.0075 | 0.0116 | model and extracted int1 |
+| Code error, fast, -0.8/0/+0.8 V (% FS) | at most 1 | 0.124 | 0.107 | 0.107 | 0.162 | extracted int1 |
+| Residual from best-fit line (% FS) | at most 0.05 | 0.0006 | 0.0006 | 0.0010 | 0.0006 | extracted int1 |
+| Power, all supplies and references (mW) | at most 4.0 | 2.44 | | | | extracted int1 |
 | DAC select edges in phi2 | 0 | 0 | 0 | 0 | 0 | extracted int1 |
 | phi2 phases applying another code than counted | 0 | 0 | 0 | 0 | 0 | extracted int1 |
-| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 4.48 | | | | extracted int1 |
-| First integrator settling to 0.02 % (ns) | at most 60 | 47.95 | 51.45 | 51.66 | 47.37 | extracted int1 |
-| OTA phase margin (deg) | at least 55 | 60.0 | 71.1 | 62.0 | 61.2 | extracted OTA and load |
-| OTA common-mode phase margin (deg) | at least 45 | 65.9 | 70.0 | 67.0 | 64.8 | extracted OTA and load |
-| Second OTA phase margin (deg) | at least 55 | 65.3 | 73.6 | 64.4 | 68.5 | schematic |
-| Second OTA common-mode phase margin (deg) | at least 45 | 76.4 | 79.3 | 76.6 | 76.5 | schematic |
+| Convert transients run again | 0 | 0 | 0 | 0 | 0 | extracted int1 |
+| Code of +1.3 V, fast | at least 312,312 | 320,320 | 320,320 | 320,320 | 320,320 | extracted int1 |
+| 0 V after +1.3 V against 0 V alone (% FS) | at most 0.01 | 0 | 0 | 0 | 0 | extracted int1 |
+| Excursion beyond the rails, +1.3 V then 0 V (V) | at most 0.3 | 0.283 | 0.271 | 0.260 | 0.295 | extracted int1 |
+| Start-up common mode at the first I0 strobe (mV) | at most 100 | 40.9 | 11.5 | 29.6 | 55.2 | extracted int1, 1 us ramp |
+| Start-up excursion beyond the rails (V) | at most 0.3 | 0.268 | 0.264 | 0.243 | 0.278 | extracted int1 |
+| Offset, abs(mean) + 3 sigma, 20 samples (mV) | at most 12 | 4.38 | | | | extracted int1 |
+| First integrator settling to 0.02 % (ns) | at most 60 | 34.04 | 42.63 | 39.81 | 28.71 | extracted int1, bias cell |
+| OTA phase margin (deg) | at least 55 | 66.5 | 70.8 | 68.7 | 66.6 | extracted OTA and load, bias cell |
+| OTA common-mode phase margin (deg) | at least 45 | 67.8 | 71.0 | 68.9 | 66.9 | extracted OTA and load, bias cell |
+| Second OTA phase margin (deg) | at least 55 | 64.6 | 68.8 | 63.7 | 68.0 | schematic |
+| Second OTA common-mode phase margin (deg) | at least 45 | 76.3 | 78.6 | 76.5 | 76.4 | schematic |
 | Bias start-up after a 10 us ramp (us) | at most 10 | 0 | 0 | 0 | 0 | schematic |
 | Comparator decision at 1 mV (ns) | at most 10 | 2.55 | 4.12 | 4.21 | 1.67 | schematic |
 | Comparator offset sigma, 20 samples (mV) | at most 4 | 2.90 | | | | schematic |
 | Quantizer code errors | 0 | 0 | 0 | 0 | 0 | schematic |
-| Ladder span over adder gain | 0.9 to 1.1 | 0.996 | 0.970 | 0.967 | 1.043 | schematic |
-| Phase non-overlap (ns) | at least 1.0 | 1.93 | 2.07 | 2.96 | 1.25 | schematic |
-| Adder reset after the strobe (ns) | at least 15 | 26.1 | 28.3 | 41.9 | 15.7 | schematic |
-| Convert transients run again | 0 (pending, tool) | 1 | 1 | 0 | 3 | extracted int1 |
+| Ladder span over adder gain | 0.9 to 1.1 | 1.001 | 0.973 | 0.965 | 1.056 | schematic |
+| Phase non-overlap (ns) | at least 1.0 | 2.10 | 2.24 | 3.20 | 1.36 | schematic |
+| Adder reset after the strobe (ns) | at least 15 | 25.9 | 27.9 | 41.5 | 15.6 | schematic |
 
-| Present tree, hand and bench runs | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| SNDR, precise / fast (dB) | at least 78 at ss_hot | 86.95 / 81.55 | 88.71 / 82.81 | 83.84 / 80.73 | 87.42 / 81.68 | model, extracted int1 |
-| Second integrator leak2, fitted | below 1, the fit's own check | 0.99995 | 0.99994 | 0.99994 | 0.99995 | extracted int1 |
-| Start-up common mode at the first I0 strobe, x1 / x2 (mV) | at most 100 | 23.6 / 39.2 | 10.6 / 11.3 | 26.6 / 29.1 | 22.3 / 53.8 | extracted int1, 1 us ramp |
-| Start-up excursion beyond the rails (V) | at most 0.3 | 0.268 | 0.267 | 0.243 | 0.278 | extracted int1 |
-| VDDA / VCM current while held (uA) | | 413 / 0.010 | 326 / 0.014 | 405 / 0.019 | 425 / 0.006 | extracted int1 |
-| OTA phase margin, differential / common mode (deg) | at least 55 / 45 | 66.5 / 67.8 | 69.6 / 71.0 | 68.7 / 68.9 | 66.5 / 66.9 | extracted OTA, bias cell |
-| First integrator settling (ns) | at most 60 | | | 39.8 | | extracted int1, bias cell |
-| Overrange +1.3 V then 0 V: codes, recovery (% FS), excursion (V) | 312,312 min, 0.01, 0.3 | | | | 320,320 and 160,146, 0.0087, 0.279 | schematic, commit 5ce7ca1 |
-| Overrange +1.3 V then 0 V: codes, excursion (V) | 312,312 min, 0.3 | 320,320 and 160,419, 0.284 | 320,320 and 160,382, 0.252 | 320,320 and 160,409, 0.247 | 320,320 and 160,437, 0.295 | extracted int1, commit 23eb30f |
-
-The SNDR and leak2 figures are `signoff sim ... model` runs of commit
-eb4c15c on the extracted int1, the start-up figures `signoff sim ... startup`
-runs of the phase generator of commit 3be4197, and the margin and settling
-figures `signoff sim` runs on the extracted int1 of commit 71574cd to e5290ba. The
-overrange figures are from the side-by-side record in
-`doc/recorded_runs.rst`. The overrange figures on the extracted int1 are hand runs of the
-sign-off run's own decks, given in the design note "Select latch node past
-the rails, drawn".
+The start-up bench also gives the current drawn while held, from hand runs
+(`signoff sim ... startup`) of commit 3be4197: 413, 326, 405 and 425 uA from
+VDDA and 0.010, 0.014, 0.019 and 0.006 uA from VCM at tt, ss_cold, ss_hot and
+ff_cold.
 
 | Row without corners | Limit | Figure | Source |
 |---|---|---|---|
@@ -152,9 +140,9 @@ the rails, drawn".
 | Row at a crossing | Limit | Figure | Netlist |
 |---|---|---|---|
 | Level shifter rise / fall, ss, -40 C, VDDA 3.6 V, VDDD 1.08 V (ns) | at most 2.5 | 0.48 / 2.11 | schematic |
-| Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 57.0 (59.4 on the bias cell, present tree) | schematic |
-| First OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 60.4 (present tree) | extracted OTA, bias cell |
-| Drawn int1 settling, its own configuration (ns) | at most 60 | 47.9 (tt), 51.67 (ss_hot), 47.47 (ff_cold) | extracted int1 |
+| Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 59.4 (bias cell) | schematic |
+| First OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 60.42 | extracted OTA, bias cell |
+| Drawn int1 settling, its own configuration (ns) | at most 60 | 34.51 (tt), 40.75 (ss_hot), 28.97 (ff_cold) | extracted int1, bias cell |
 
 Bias start-up reads 0 because every bias current is within 5 % of its final
 value when the ramp ends. The drawn int1 is 132,420 um2 on the present tree
