@@ -284,8 +284,9 @@ signal path and is not covered here yet.
        made by a ramp inside phase_gen.
      - moderate (tool)
      - The convert bench places breakpoints ahead of every phase_gen edge,
-       taken from the phase_gen deck at the same corner, and every 0.1 ns
-       through 5 ns of latch regeneration. No tolerance was loosened.
+       taken from the phase_gen deck at the same corner, and every 0.2 ns
+       through 4 ns of latch regeneration and through the adder reset ramp's
+       edge. No tolerance was loosened.
      - ``retried_transients`` of the convert bench (row ``runs_through``),
        and the side-by-side run of ``doc/recorded_runs.rst``.
    * - 26
@@ -310,7 +311,10 @@ signal path and is not covered here yet.
      - The tests run through the loop's own pointer; offset2 is kept; a leak
        above 1 fails the fit. The fit now takes x1 where the second
        integrator samples it, and the adder's x2 plates are released after
-       the second integrator's top plates.
+       the second integrator's top plates. On the drawn int1 the fit's 0 V
+       run sweeps x2 over about 1 V with a cubic term beside the leak, and
+       the phase drivers were widened for int1's wiring (design notes,
+       "Second integrator's leak on the extracted int1").
      - ``tests/test_model_faults.py`` with the two pointer slips as patches,
        ``tests/test_fit.py``, and the model bench at every corner.
    * - 30
