@@ -632,6 +632,50 @@ at the top of the range, in range as much as past full scale. Both runs were
 made while other jobs loaded the machine, so their CPU times are not
 comparable with other records.
 
+Edge leads alone, side by side
+------------------------------
+
+The ff_cold decks of the clean-clone CI run of commit c42f9ca (extracted
+int1), run by hand twice at the same time, eight ngspice runs on the 8-core
+machine and nothing else: once as CI ran them, with 70 breakpoints a clock
+period, and once with only the 24 leads ahead of the phase edges, without the
+windows through the latch regeneration and the adder reset ramp. The full set
+gave exactly the codes of the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient
+     - Codes, full set
+     - CPU, full set (s)
+     - Codes, leads alone
+     - CPU, leads alone (s)
+   * - -0.8 V
+     - 31,870
+     - 848
+     - 31,870
+     - 665
+   * - 0 V
+     - 160,341
+     - 842
+     - stopped at 6.212 us, 2.6 ns before pa rises
+     - 331 until the stop
+   * - +0.8 V
+     - 288,806
+     - 819
+     - 288,806
+     - 660
+   * - +1.3 V then 0 V
+     - 320,320, 160,341
+     - 1,433
+     - 320,320, 160,351
+     - 1,172
+
+Without the windows the transients that ran through took about 20 % less CPU,
+but the 0 V run stopped with a timestep too small inside the adder reset
+ramp's window, where the stop of the -1.3 V run at ff_cold had been, and the
+0 V code after +1.3 V moved by 10 codes. The bench keeps the whole set.
+
 Breakpoints at the phase edges, side by side
 --------------------------------------------
 
