@@ -383,6 +383,11 @@ def cmim_sigma(models_dir):
     return float(match.group(1))
 
 
+FIT_FIELDS = ("polarity", "b1", "input_gain", "offset_v", "leak1", "fit_rms_v", "b2", "leak2", "offset2_v",
+              "cubic2_per_v2", "fit2_rms_v", "adder_scale_v", "adder_x1", "adder_x2", "adder_offset_v", "adder_fit_rms_v",
+              "thresholds", "retried_runs")
+
+
 def run_key(header, netlist, decks):
     """A digest of what the loop filter runs simulate, wherever a bench keeps its header and netlist.
 
@@ -416,11 +421,6 @@ def read_shared_fit(path):
         raise MeasureError(f"{path}: no {', '.join(missing)}")
     fit["thresholds"] = tuple(fit["thresholds"])
     return fit
-
-
-FIT_FIELDS = ("polarity", "b1", "input_gain", "offset_v", "leak1", "fit_rms_v", "b2", "leak2", "offset2_v",
-              "cubic2_per_v2", "fit2_rms_v", "adder_scale_v", "adder_x1", "adder_x2", "adder_offset_v", "adder_fit_rms_v",
-              "thresholds", "retried_runs")
 
 
 def loop_filter(header, netlist, run_dir, env, jobs=3, shared=SHARED_RUNS):

@@ -128,6 +128,9 @@ The start-up bench also gives the current drawn while held, from hand runs
 VDDA and 0.010, 0.014, 0.019 and 0.006 uA from VCM at tt, ss_cold, ss_hot and
 ff_cold.
 
+The rows without corners and the rows at a crossing below come from the same
+CI run of c42f9ca.
+
 | Row without corners | Limit | Figure | Source |
 |---|---|---|---|
 | Logic testbench failures, every cycle of every case | 0 | 0 | RTL in Icarus |
