@@ -83,22 +83,18 @@ misses a judged limit, and 0 otherwise.
 Results
 -------
 
-The table comes from runs of ``scripts/crossings.py`` on the circuit as it is
-now: the OTAs with their power-up hold, the limiters across Cf1 and Cf2, the
-CMFBs' output holds, the adder's x2 plates released on p2d, the phase
-generator's stack-node hold, and every block bench fed by the bias cell. The
-script extracts the drawn cells first (``signoff extract signoff/int1.toml``),
-so ota_loop, settle and startup simulate the extracted OTA, CMFB, switches and
-caps, and every other block is a schematic. bias_startup, level_up and
-comparator are from the first run of the day, on commit 936a9d7's circuits
-for those blocks, which have not changed since; phase_gen and quantizer are
-from a run after the stack-node hold; ota_loop, ota2_loop, settle and startup
-are from runs on commit e5290ba's circuit (startup at ss_cold_hv after the
-stack-node hold). No figure misses a spec or row limit. Every run gave its
-figures: before ota_loop's operating point got its shunt
-(``doc/design_notes.rst``, "Loop bench operating points") the bench failed at
-ss_cold_bcs and ff_cold_wcs, and before the stack-node hold startup read
-0.82 V of excursion at ss_cold_hv.
+The table comes from one run of ``scripts/crossings.py --jobs 2`` on the
+circuit of commit c42f9ca, after the phase drivers were widened for the drawn
+int1 and the select latch columns of int1_switches were respaced (36 runs,
+1,460 s of CPU, 738 s of wall time). The script extracts the drawn cells first
+(``signoff extract signoff/int1.toml``), so ota_loop, settle and startup
+simulate the extracted OTA, CMFB, switches and caps, and every other block is
+a schematic. Every run gave its figures. One figure misses: the start-up
+excursion at ss_cold_hv, 0.328 V on cmrstb against 0.3 V, which is the row
+``startup_excursion_hv`` and stands in ``signoff/pending``
+(``doc/design_notes.rst``, "Start-up kick on cmrstb at the high-supply
+crossing"). The run before these changes, on commit e5290ba's circuit, read
+0.267 V there and missed nothing.
 
 A limit marked "spec" is a row of the specification, "budget" is a block
 budget of the architecture, and "row" is a limit of a row of the project's
@@ -125,45 +121,45 @@ above one at a crossing is noted but is not a miss.
    * - bias
      - current_ua
      - 60 (budget)
-     - 39.3
-     - 64.6 (above)
-     - 51.8
-     - 38.1
+     - 39.27
+     - 64.59 (above)
+     - 51.83
+     - 38.09
    * - phase_gen
      - nonoverlap_ns
      - about 3 (budget), at least 1.0 (row)
-     - 1.70
-     - 2.19
-     - 1.84
-     - 1.39
+     - 1.849
+     - 2.381
+     - 2.005
+     - 1.514
    * - phase_gen
      - strobe_to_pa_ns
      - at least 15 (row)
-     - 22.4
-     - 29.3
-     - 23.6
-     - 18.8
+     - 22.16
+     - 29.05
+     - 23.32
+     - 18.66
    * - phase_gen
      - current_ua
      - 150 with the shifters and drivers (budget)
-     - 36.6
-     - 28.7
-     - 25.6
-     - 38.4
+     - 63
+     - 47.84
+     - 43.74
+     - 65.62
    * - level_up
      - rise_ns
      - at most 2.5 (row)
-     - 0.488
-     - 0.325
-     - 0.429
-     - 0.182
+     - 0.4853
+     - 0.3233
+     - 0.4268
+     - 0.1809
    * - level_up
      - fall_ns
      - at most 2.5 (row)
      - 2.11
-     - 1.29
-     - 1.63
-     - 0.710
+     - 1.286
+     - 1.627
+     - 0.7098
    * - level_up
      - rails_ok
      - 1 (row)
@@ -174,17 +170,17 @@ above one at a crossing is noted but is not a miss.
    * - comparator
      - decision_ns
      - at most 10 (row)
-     - 4.21
-     - 2.78
-     - 3.86
-     - 1.78
+     - 4.205
+     - 2.777
+     - 3.863
+     - 1.778
    * - comparator
      - current_ua
      - 14.3, a seventh of 100 (budget)
-     - 11.8
-     - 12.3
-     - 11.5
-     - 12.0
+     - 11.82
+     - 12.28
+     - 11.49
+     - 12
    * - quantizer
      - code_errors
      - 0 (row)
@@ -195,66 +191,66 @@ above one at a crossing is noted but is not a miss.
    * - quantizer
      - threshold_scale
      - 0.9 to 1.1 (row)
-     - 0.969
-     - 1.04
-     - 1.05
-     - 0.982
+     - 0.9694
+     - 1.044
+     - 1.045
+     - 0.9818
    * - quantizer
      - ladder_ua
      - 50 (budget)
-     - 45.7
-     - 54.6 (above)
+     - 45.67
+     - 54.58 (above)
      - 55.6 (above)
-     - 45.7
+     - 45.67
    * - ota_loop (extracted)
      - dm_pm_deg
      - at least 55 (spec)
-     - 73.1
-     - 60.4
+     - 73.11
+     - 60.42
      - 67.2
-     - 73.9
+     - 73.88
    * - ota_loop (extracted)
      - cm_pm_deg
      - at least 45 (spec)
-     - 72.0
-     - 63.5
-     - 65.4
-     - 72.3
+     - 72
+     - 63.53
+     - 65.44
+     - 72.34
    * - ota2_loop
      - dm_pm_deg
      - at least 55 (spec)
-     - 71.5
-     - 59.4
-     - 64.8
+     - 71.45
+     - 59.39
+     - 64.79
      - 73.4
    * - ota2_loop
      - cm_pm_deg
      - at least 45 (spec)
-     - 79.2
-     - 73.5
-     - 75.9
-     - 79.1
+     - 79.23
+     - 73.49
+     - 75.87
+     - 79.08
    * - settle (extracted int1)
      - time_ns
      - at most 60 (spec)
-     - 43.1
+     - 43.12
      - 24.8
-     - 27.6
-     - 43.7
+     - 27.59
+     - 43.72
    * - startup (extracted int1)
      - cm_mv
      - at most 100 (row)
-     - 22.9
-     - 46.0
-     - 21.6
-     - 29.9
+     - 50.63
+     - 51.78
+     - 24.04
+     - 38.12
    * - startup (extracted int1)
      - excursion_v
      - at most 0.3 (row)
-     - 0.267
-     - 0.253
-     - 0.235
-     - 0.272
+     - 0.3282 (miss)
+     - 0.2528
+     - 0.2689
+     - 0.2725
 
 The same benches, run by hand through ``scripts/ngrun.py`` at the sign-off
 corners, give a non-overlap of 1.25 ns (ff_cold) to 2.96 ns (ss_hot), an
@@ -397,6 +393,11 @@ ss_cold_hv above.
      - at least 55 degrees
      - ff_cold at 85 C and VDDA 3.0 V
      - the specification's row for the second OTA
+   * - startup_excursion_hv
+     - startup.excursion_v
+     - at most 0.3 V
+     - ss_cold at VDDA 3.6 V
+     - the start-up row at the crossing ss_cold_hv; not met (``signoff/pending``)
 
 The comparator's offset figure is the differential input, less the
 threshold, at which the preamplifier's two outputs balance. It is found by a

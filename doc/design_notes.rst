@@ -160,6 +160,18 @@ Overrange
    (it dips by the same amount in range). A reset on a stuck code was not
    used, because the code is 7 in 13 of 14 cycles at +0.98 V.
 
+Start-up kick on cmrstb at the high-supply crossing
+   After the phase drivers were widened (the entry on the second integrator's
+   leak on the extracted int1), ``scripts/crossings.py`` on the drawn cells of
+   commit c42f9ca's circuit gave a start-up excursion of 0.328 V at
+   ss_cold_hv (ss, -40 C, VDDA 3.6 V), against 0.3 V. The node is cmrstb, the
+   output of the cmrst level shifter that gates the OTAs' power-up hold
+   switches, 0.328 V above VDDA 3.3 ns after the CLK rise that starts I0. In
+   the drawn int1 its track takes 27 fF from the p1 track. The other three
+   crossings and the four sign-off corners stay within 0.28 V. The case is the
+   row ``startup_excursion_hv``, not met and listed in ``signoff/pending``;
+   the track's spacing or the shifter's output stage is still to be mended.
+
 Select edges during the supply ramp
    The convert bench at tt on commit eb4c15c counted 7 select edges in phi2,
    all at 60.5 ns in the -0.8 V transient, one on each latch, while VDDA was

@@ -146,6 +146,7 @@ CI run of c42f9ca.
 | Second OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 59.4 (bias cell) | schematic |
 | First OTA phase margin, ff, 85 C, VDDA 3.0 V (deg) | at least 55 | 60.42 | extracted OTA, bias cell |
 | Drawn int1 settling, its own configuration (ns) | at most 60 | 34.51 (tt), 40.75 (ss_hot), 28.97 (ff_cold) | extracted int1, bias cell |
+| Start-up excursion, ss, -40 C, VDDA 3.6 V (V) | at most 0.3 | 0.328, not met (`signoff/pending`) | extracted int1, `scripts/crossings.py` on the circuit of c42f9ca, not in that CI run |
 
 Bias start-up reads 0 because every bias current is within 5 % of its final
 value when the ramp ends. The drawn int1 is 132,420 um2 on the present tree
