@@ -55,13 +55,19 @@ POWER_SUPPLIES = (("vdda", "VDDA", "analog core, clock and select level shifters
                   ("ref", "VREFP, VREFN, VCM", "DAC units, threshold ladder and common-mode level"))
 POWER_SUM_TOLERANCE_MW = 5e-4
 
+# source resistances of the convert and model benches
+SOURCE_RESISTANCES = "10 Ω on each reference pin and 100 Ω on each input pin, as the convert bench drives them"
+REFERENCE_RESISTANCE_GAIN = "Every further 10 Ω in series with VREFP and with VREFN adds about 0.1 % of gain error."
+
 PLOT_SIZE_IN = (6.4, 4.0)
 PLOT_DPI = 100
 
 # Top pins, and the nets between the modulator and the logic
 PINS = (
     ("VINP, VINN", "in", "VCM ± 0.5 V", "differential input, full scale 2 V"),
-    ("VREFP, VREFN, VCM", "in", "2.0, 1.0, 1.5 V", "references"),
+    ("VREFP, VREFN, VCM", "in", "2.0, 1.0, 1.5 V",
+     "references. The threshold ladder draws about 50 µA from VREFP to VREFN, so both need a low source "
+     "resistance."),
     ("CLK", "in", "VDDD", "6.144 MHz clock"),
     ("RST_N", "in", "VDDD", "asynchronous reset of the logic, released through two flops"),
     ("START", "in", "VDDD", "conversions repeat while high"),
@@ -866,7 +872,8 @@ def document(facts):
         "negative where the row is missed. n/a marks a corner at which the row is not defined, because "
         "the row names its own corners or holds mismatch samples at tt. Source names the netlist that "
         "the bench simulated: extracted cells come from Magic's capacitance extraction of the drawn "
-        "layout, and every other block is a schematic with estimated wire loads.\n\n")
+        "layout, and every other block is a schematic with estimated wire loads. "
+        f"The code and gain errors were taken with {SOURCE_RESISTANCES}. {REFERENCE_RESISTANCE_GAIN}\n\n")
     header = ["Row", "Limit"] + corners + ["Margin", "Source", "Status"]
     widths = [22, 8] + [8] * len(corners) + [7, 14, 17]
     for title, results in facts["result_tables"]:
@@ -908,7 +915,8 @@ def document(facts):
                              f"{figures['int1_noise_uv']:.1f} / {figures['comparator_noise_uv']:.1f}"])
     add(list_table_text(["Corner", "Precise (dB)", "Fast (dB)", "Precise, no DWA (dB)", "Fast, no DWA (dB)",
                          "Gain error (%)", "Offset (mV)", "Noise, int1 / comparator (µV rms)"], model_rows))
-    add(f"\nThese figures are from the {facts['model_run']}.\n\n")
+    add(f"\nThese figures are from the {facts['model_run']}."
+        f" The gain errors were taken with {SOURCE_RESISTANCES}. {REFERENCE_RESISTANCE_GAIN}\n\n")
     add(f".. figure:: spectrum.png\n   :alt: Output spectrum at precise speed\n\n"
         f"   Spectrum of the precise record with DWA, model with the {MODEL_CORNER} parameters "
         f"(0.9 V sine, {SINE_PERIODS} periods in {SINE_CONVERSIONS} conversions at "

@@ -48,7 +48,7 @@ N integration cycles.
 | Pin | Direction | Level | Use |
 |---|---|---|---|
 | VINP, VINN | in | VCM +- 0.5 V | differential input |
-| VREFP, VREFN, VCM | in | 2.0, 1.0, 1.5 V | references |
+| VREFP, VREFN, VCM | in | 2.0, 1.0, 1.5 V | references. The threshold ladder draws about 50 uA from VREFP to VREFN, so both need a low source resistance. |
 | CLK | in | VDDD | 6.144 MHz |
 | RST_N | in | VDDD | asynchronous reset of the logic |
 | START | in | VDDD | conversions repeat while high |
@@ -88,7 +88,10 @@ capacitance extraction, with every other block as a schematic with estimated
 wire loads. "Model" means the behavioural model of `nowel_tally/model.py` with
 the parameters that the model bench fitted at that corner in the same run, on
 the extracted int1; its noise terms are estimates from .noise runs and from
-kT/C. `doc/datasheet.rst` gives every row with its margin, and its plots.
+kT/C. The code and gain errors were taken with 10 ohm on each reference pin
+and 100 ohm on each input pin, as the convert bench drives them. Every further
+10 ohm in series with VREFP and with VREFN adds about 0.1 % of gain error.
+`doc/datasheet.rst` gives every row with its margin, and its plots.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|
