@@ -57,7 +57,10 @@ POWER_SUM_TOLERANCE_MW = 5e-4
 
 # source resistances of the convert and model benches
 SOURCE_RESISTANCES = "10 Ω on each reference pin and 100 Ω on each input pin, as the convert bench drives them"
-REFERENCE_RESISTANCE_GAIN = "Every further 10 Ω in series with VREFP and with VREFN adds about 0.1 % of gain error."
+REFERENCE_RESISTANCE_GAIN = ("The threshold ladder draws 45.67 to 55.6 µA from VREFP to VREFN at the corner crossings "
+                             "(quantizer bench, schematic, Corner crossings, Results), so every further 10 Ω in "
+                             "series with VREFP and with VREFN takes about 1 mV more off the 1 V span and adds "
+                             "about 0.1 % of gain error.")
 
 PLOT_SIZE_IN = (6.4, 4.0)
 PLOT_DPI = 100
