@@ -91,7 +91,7 @@ the extracted int1; its noise terms are estimates from .noise runs and from
 kT/C. The code and gain errors were taken with 10 ohm on each reference pin
 and 100 ohm on each input pin, as the convert bench drives them. The threshold
 ladder draws 45.67 to 55.6 uA from VREFP to VREFN at the corner crossings
-(quantizer bench, schematic, `doc/crossings.rst`, "Results"), so every further
+(quantizer bench, schematic, "Corner crossings", "Results"), so every further
 10 ohm in series with VREFP and with VREFN takes about 1 mV more off the 1 V
 span and adds about 0.1 % of gain error.
 `doc/datasheet.rst` gives every row with its margin, and its plots.
