@@ -144,15 +144,15 @@ vvddd vddd 0 pwl(0 0 {RAMP_NS}n {{vddd}})
 vvrefp vrefp_src 0 pwl(0 0 {RAMP_NS}n 2.0)
 vvrefn vrefn_src 0 pwl(0 0 {RAMP_NS}n 1.0)
 vvcm vcm_src 0 pwl(0 0 {RAMP_NS}n 1.5)
-rrefp vrefp_src vrefp 10
-rrefn vrefn_src vrefn 10
-rvcm vcm_src vcm 10
+rrefp vrefp_src vrefp {model_fit.REFERENCE_OHMS}
+rrefn vrefn_src vrefn {model_fit.REFERENCE_OHMS}
+rvcm vcm_src vcm {model_fit.REFERENCE_OHMS}
 
 * input through its source resistance
 vinp vinp_src 0 pwl({input_source(inputs, cycles, 1.5, +1)})
 vinn vinn_src 0 pwl({input_source(inputs, cycles, 1.5, -1)})
-rinp vinp_src vinp 100
-rinn vinn_src vinn 100
+rinp vinp_src vinp {model_fit.INPUT_OHMS}
+rinn vinn_src vinn {model_fit.INPUT_OHMS}
 
 * clock from a 50-ohm source
 vclk clk_src 0 pulse(0 {{vddd}} {FIRST_EDGE_NS}n 0.2n 0.2n {PERIOD_NS / 2 - 0.2:.4f}n {PERIOD_NS:.4f}n)

@@ -55,8 +55,8 @@ POWER_SUPPLIES = (("vdda", "VDDA", "analog core, clock and select level shifters
                   ("ref", "VREFP, VREFN, VCM", "DAC units, threshold ladder and common-mode level"))
 POWER_SUM_TOLERANCE_MW = 5e-4
 
-# source resistances of the convert and model benches
-SOURCE_RESISTANCES = "10 Ω on each reference pin and 100 Ω on each input pin, as the convert bench drives them"
+SOURCE_RESISTANCES = (f"{model_fit.REFERENCE_OHMS} Ω on each reference pin and {model_fit.INPUT_OHMS} Ω on each "
+                      "input pin, as the convert bench drives them")
 REFERENCE_RESISTANCE_GAIN = ("The threshold ladder draws 45.67 to 55.6 µA from VREFP to VREFN at the corner crossings "
                              "(quantizer bench, schematic, Corner crossings, Results), so every further 10 Ω in "
                              "series with VREFP and with VREFN takes about 1 mV more off the 1 V span and adds "
@@ -919,7 +919,8 @@ def document(facts):
     add(list_table_text(["Corner", "Precise (dB)", "Fast (dB)", "Precise, no DWA (dB)", "Fast, no DWA (dB)",
                          "Gain error (%)", "Offset (mV)", "Noise, int1 / comparator (µV rms)"], model_rows))
     add(f"\nThese figures are from the {facts['model_run']}."
-        f" The gain errors were taken with {SOURCE_RESISTANCES}. {REFERENCE_RESISTANCE_GAIN}\n\n")
+        f" The gain errors were taken with {SOURCE_RESISTANCES}; every further 10 Ω on VREFP and on VREFN"
+        " adds about 0.1 % (Results against the specification).\n\n")
     add(f".. figure:: spectrum.png\n   :alt: Output spectrum at precise speed\n\n"
         f"   Spectrum of the precise record with DWA, model with the {MODEL_CORNER} parameters "
         f"(0.9 V sine, {SINE_PERIODS} periods in {SINE_CONVERSIONS} conversions at "
